@@ -1,0 +1,36 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+include rtl/logic.mk
+
+.PHONY: all generated sim test pytest signoff study
+all: logic generated
+
+# GENERATED NETLISTS AND DECKS
+generated:
+	$(PYTHON) cells/gen_levels.py
+	$(PYTHON) benches/pattern_stim.py
+	git diff --exit-code -- cells/column.spice cells/pirstandbyram.spice cells/row_decoder.spice benches/pattern.sp \
+		|| (echo "generated files differ from their generators"; exit 1)
+
+sim: all
+	$(SIGNOFF) sim signoff/pirstandbyram.toml pattern --corner tt
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: pytest signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+study:
+	mkdir -p runs
+	$(PYTHON) tools/switch_study.py --jobs 4 --out runs/switch_study.csv

@@ -1,0 +1,411 @@
+import math
+import os
+import queue
+import re
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "benches" / "sense_deck.sp"
+COLUMN = ROOT / "cells" / "column.spice"
+
+READ_STEP = 10e-12  # s
+READ_STOP = 6e-9
+SEARCH_STEP = 20e-12
+SEARCH_FIRE = 0.2e-9  # start of the sense enable ramp in a search run
+SEARCH_SETTLE = 2e-9  # from the end of the ramp to the end of a search run
+SEARCH_SPAN = 0.150  # V either side of zero
+SEARCH_STEPS = 9
+SUPPLY_TOLERANCE = 1e-3  # V
+COMMAND_TIMEOUT = 300  # s for one ngspice command
+
+VECTORS = ("v(vdd)", "v(clk)", "v(sae)", "v(xcol.bl)", "v(xcol.blb)", "v(q)",
+           "v(xcol.xsa.set_n)", "v(xcol.xsa.reset_n)")
+# bench net, leaf cell and port of the gates that the other 15 columns and row drivers add
+LOADS = (("WL5", "bitcell", "WL"), ("WWL5", "bitcell", "WWL"), ("WLB5", "bitcell", "WLB"),
+         ("SAE", "sense_amp", "SAE"), ("PRE_N", "precharge_write", "PRE_N"),
+         ("RREF", "precharge_write", "RREF"), ("WEN", "precharge_write", "WEN"),
+         ("WLE", "wl_driver", "WLE"), ("WWLE", "wl_driver", "WWLE"))
+COPIES = 15
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+FAILURE = re.compile(r"\berror\b|abort|too small|no such command|undefined|cannot|could not|"
+                     r"unknown|fatal|not found|no circuit", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# WAVEFORMS
+
+def read_wrdata(path, names=VECTORS):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line for line in lines if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds no waveform")
+
+    header = lines[0].split()
+    missing = [name for name in ("time", *names) if name not in header]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path} line {number}: expected {len(header)} numbers, read {line.strip()!r}")
+        rows.append(values)
+    data = np.array(rows)
+
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise BenchError(f"{path}: time runs backwards")
+    return {name: data[:, header.index(name)] for name in ("time", *names)}
+
+
+def crossing(time, values, level, rising, after=None):
+    """First time after `after` at which `values` passes `level` in the given direction, or None."""
+    above = values >= level
+    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    if after is not None:
+        edges = edges[time[edges + 1] > after]
+    if not edges.size:
+        return None
+    index = edges[0]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def value_at(time, values, instant):
+    return float(np.interp(instant, time, values))
+
+
+def check_supply(wave, vdd):
+    supply = wave["v(vdd)"]
+    if np.max(np.abs(supply - vdd)) > SUPPLY_TOLERANCE:
+        raise BenchError(f"the simulated supply is {supply[0]:.4f} V, not the corner's {vdd:.4f} V")
+
+
+# READ AND DECISION
+
+def measure_read(wave, vdd, stored):
+    """Split at sense enable, positive when it favours the stored value, and the enable edge."""
+    time, half = wave["time"], vdd / 2
+    data = "a one" if stored else "a zero"
+    check_supply(wave, vdd)
+
+    clock = crossing(time, wave["v(clk)"], half, rising=True)
+    if clock is None:
+        raise BenchError(f"the clock never rose in the read of {data}")
+    enable = wave["v(sae)"]
+    if enable[time <= clock].max() >= half:
+        raise BenchError(f"sense enable was high before the clock edge in the read of {data}")
+    fire = crossing(time, enable, half, rising=True, after=clock)
+    if fire is None:
+        raise BenchError(f"the read of {data} never fired sense enable")
+    low = crossing(time, enable, 0.2 * vdd, rising=True, after=clock)
+    high = crossing(time, enable, 0.8 * vdd, rising=True, after=clock)
+    if high is None or not high > low:
+        raise BenchError(f"sense enable never reached 80 % of the supply in the read of {data}")
+
+    line = value_at(time, wave["v(xcol.bl)"], fire)
+    cell_line = value_at(time, wave["v(xcol.blb)"], fire)
+    split = line - cell_line if stored else cell_line - line
+
+    output = wave["v(q)"]
+    start, end = ("low", "high") if stored else ("high", "low")
+    if not level_is(output[0], start, vdd):
+        raise BenchError(f"Q started at {output[0]:.3f} V, not {start}, in the read of {data}")
+    if not level_is(output[-1], end, vdd):
+        after = time >= fire
+        lowest = [wave[name][after].min() for name in ("v(xcol.xsa.set_n)", "v(xcol.xsa.reset_n)")]
+        raise BenchError(f"Q ended at {output[-1]:.3f} V, not {end}, in the read of {data} "
+                         f"(split at sense enable {1e3 * split:+.1f} mV, then SET_N fell to "
+                         f"{lowest[0]:.3f} V and RESET_N to {lowest[1]:.3f} V)")
+    return {"split": split, "common_mode": (line + cell_line) / 2, "rise": float(high - low)}
+
+
+def level_is(value, level, vdd):
+    return value > 0.8 * vdd if level == "high" else value < 0.2 * vdd
+
+
+def decision(wave, vdd):
+    """True when the sense amplifier read a one (Q high), from a search run."""
+    time, half = wave["time"], vdd / 2
+    check_supply(wave, vdd)
+    if crossing(time, wave["v(sae)"], half, rising=True) is None:
+        raise BenchError("sense enable never rose in a search run")
+
+    # the latch outputs are read at the end, while sense enable is still high
+    set_low = level_is(wave["v(xcol.xsa.set_n)"][-1], "low", vdd)
+    set_high = level_is(wave["v(xcol.xsa.set_n)"][-1], "high", vdd)
+    reset_low = level_is(wave["v(xcol.xsa.reset_n)"][-1], "low", vdd)
+    reset_high = level_is(wave["v(xcol.xsa.reset_n)"][-1], "high", vdd)
+    if not ((set_low and reset_high) or (set_high and reset_low)):
+        raise BenchError("the sense amplifier did not resolve in a search run")
+
+    output = wave["v(q)"][-1]
+    if not (level_is(output, "high", vdd) or level_is(output, "low", vdd)):
+        raise BenchError(f"Q ended at {output:.3f} V in a search run")
+    one = bool(output > half)
+    if one != set_low:
+        raise BenchError("Q disagrees with the sense amplifier's latch in a search run")
+    return one
+
+
+# SEARCH
+
+def bisect(decide, low, high, steps):
+    """Input at which decide() turns from False to True, halving [low, high] `steps` times."""
+    below, above = low, high
+    seen_below = seen_above = False
+    for _ in range(steps):
+        middle = (below + above) / 2
+        if decide(middle):
+            above, seen_above = middle, True
+        else:
+            below, seen_below = middle, True
+
+    # An end of the range that was never simulated is checked once, so a threshold outside the
+    # range fails instead of reading as the end itself.
+    if not seen_above and not decide(high):
+        raise BenchError(f"Q never flipped to one below {1e3 * high:+.0f} mV")
+    if not seen_below and decide(low):
+        raise BenchError(f"Q never flipped to zero above {1e3 * low:+.0f} mV")
+    return (below + above) / 2
+
+
+def margins(split_one, split_zero, offset_one, offset_zero):
+    return split_one - offset_one, split_zero + offset_zero
+
+
+# NGSPICE
+
+class Ngspice:
+    def __init__(self, deck, folder, log):
+        self.folder = Path(folder)
+        self.log = open(log, "w")
+        self.count = 0
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, text=True,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, bufsize=1)
+        except OSError as error:
+            self.log.close()
+            raise BenchError(f"cannot start ngspice: {error.strerror}") from None
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line.rstrip("\n"))
+        self.lines.put(None)
+
+    def run(self, *commands, timeout=COMMAND_TIMEOUT):
+        self.count += 1
+        mark = f"sense_done_{self.count}"
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {mark}\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise BenchError(f"ngspice stopped before {commands[0]!r}") from None
+
+        output, deadline = [], time.monotonic() + timeout
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.monotonic(), 0.001))
+            except queue.Empty:
+                raise BenchError(f"ngspice took over {timeout} s on {commands[0]!r}") from None
+            if line is None:
+                said = [text.strip() for text in output if FAILURE.search(text)] or ["no message"]
+                raise BenchError(f"ngspice stopped during {commands[0]!r}: {said[0]}")
+            self.log.write(line + "\n")
+            if line.strip() == mark:
+                break
+            output.append(line)
+
+        failures = [line.strip() for line in output if FAILURE.search(line) and not line.startswith("ngspice ")]
+        if failures:
+            raise BenchError(f"ngspice failed on {commands[0]!r}: {failures[0]}")
+        return output
+
+    def transient(self, step, stop, name):
+        path = self.folder / name
+        path.unlink(missing_ok=True)
+        step, stop = f"{step:.4g}", f"{stop:.4g}"
+        self.run(f"tran {step} {stop}")
+        self.run(f"wrdata {name} {' '.join(VECTORS)}")
+        wave = read_wrdata(path)
+        if wave["time"][-1] < float(stop) * (1 - 1e-6):
+            raise BenchError(f"the transient for {name} stopped at {wave['time'][-1]:.4g} s")
+        return wave
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=30)
+        except (OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+
+# LOADS
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def read_subcircuits(text):
+    """Devices of each subcircuit as (name, nodes, model, parameters), with ports."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    cells, current = {}, None
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = cells[fields[1].lower()] = {"ports": [port.upper() for port in fields[2:]], "devices": []}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            positional = [field for field in fields[1:] if "=" not in field]
+            parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+            current["devices"].append((fields[0], [node.upper() for node in positional[:-1]],
+                                       positional[-1].lower(), parameters))
+    return cells
+
+
+def load_devices(cells, copies=COPIES):
+    """One kit device per gate on each shared net, standing for that gate in `copies` other instances."""
+    lines = []
+    for net, cell, port in LOADS:
+        if cell not in cells:
+            raise BenchError(f"the netlist holds no subcircuit {cell}")
+        if port not in cells[cell]["ports"]:
+            raise BenchError(f"{cell} has no port {port}")
+        found = 0
+        for name, nodes, model, parameters in cells[cell]["devices"]:
+            if not model.endswith(("_nmos", "_pmos")) or len(nodes) != 4 or nodes[1] != port:
+                continue
+            try:
+                width = spice_number(parameters["w"])
+                length = parameters["l"]
+            except KeyError:
+                raise BenchError(f"{cell} {name} lacks w or l") from None
+            fingers = round(spice_number(parameters.get("ng", "1")))
+            rail = "VDD" if model.endswith("_pmos") else "0"
+            lines.append(f"XL{net}_{name} {rail} {net} {rail} {rail} {model} "
+                         f"w={copies * width * 1e6:.6g}u l={length} ng={copies * fingers}")
+            found += 1
+        if not found:
+            raise BenchError(f"no gate of {cell} sits on {port}")
+    return "\n".join(lines)
+
+
+# BENCH
+
+def settings(environment):
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}, not a number") from None
+    if not 0.5 < vdd < 2.0:
+        raise BenchError(f"SIGNOFF_VDD is {vdd} V")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(environment[name]).is_file():
+            raise BenchError(f"{name} names {environment[name]}, which does not exist")
+    return Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], vdd
+
+
+def write_deck(folder, header, netlist):
+    deck = TEMPLATE.read_text()
+    loads = load_devices(read_subcircuits(Path(netlist).read_text()))
+    for token, text in (("@HEADER@", header), ("@NETLIST@", netlist), ("@COLUMN@", COLUMN), ("@LOADS@", loads)):
+        deck = deck.replace(token, str(text))
+    path = folder / "sense.sp"
+    path.write_text(deck)
+    return path
+
+
+def search_offset(spice, vdd, read):
+    """Input v(BL) - v(BLB) at which the column's own sense amplifier turns from zero to one."""
+    # The clock stays low, the bitlines are held at the read's common mode and the enable ramps at
+    # the read's slope. The output latch keeps the state that the read started from.
+    ramp = read["rise"] / 0.6  # full swing at the 20 to 80 % slope
+    spice.run("alter rfbl = 1", "alter rfblb = 1", "alter rfsae = 1",
+              "alter @vclk[pwl] = [ 0 0 1 0 ]",
+              f"alter @vfsae[pwl] = [ 0 0 {SEARCH_FIRE:.4g} 0 {SEARCH_FIRE + ramp:.4g} {vdd} 1 {vdd} ]")
+    stop = SEARCH_FIRE + ramp + SEARCH_SETTLE
+
+    def decide(difference):
+        spice.run(f"alter vfbl dc = {read['common_mode'] + difference / 2:.7f}",
+                  f"alter vfblb dc = {read['common_mode'] - difference / 2:.7f}")
+        return decision(spice.transient(SEARCH_STEP, stop, "search.txt"), vdd)
+
+    return bisect(decide, -SEARCH_SPAN, SEARCH_SPAN, SEARCH_STEPS)
+
+
+def simulate(folder, header, netlist, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    spice = Ngspice(write_deck(folder, header, netlist), folder, folder / "ngspice.log")
+    try:
+        spice.run("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=8")
+
+        # ONE
+        one = measure_read(spice.transient(READ_STEP, READ_STOP, "read_one.txt"), vdd, stored=True)
+        offset_one = search_offset(spice, vdd, one)
+
+        # ZERO
+        # reset parses the deck again, which undoes the search's alter commands
+        spice.run("alterparam stored=0", "reset")
+        zero = measure_read(spice.transient(READ_STEP, READ_STOP, "read_zero.txt"), vdd, stored=False)
+        offset_zero = search_offset(spice, vdd, zero)
+    finally:
+        spice.close()
+
+    margin_one, margin_zero = margins(one["split"], zero["split"], offset_one, offset_zero)
+    return [("margin_one_mv", margin_one), ("margin_zero_mv", margin_zero),
+            ("split_one_mv", one["split"]), ("split_zero_mv", zero["split"]),
+            ("offset_one_mv", offset_one), ("offset_zero_mv", offset_zero)]
+
+
+def main():
+    try:
+        figures = simulate(*settings(os.environ))
+    except BenchError as error:
+        print(f"sense: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {1e3 * value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and again for a second set of cases. Each finding below
+names the failing case, its severity, the fix that is now in the design, and the bench, row or recorded
+run that covers it. No limit was eased.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A written zero is lifted when precharge starts while the write wordline is still high and NI is off.
+     - serious
+     - access_timing ends every access in one order: WL and WWL fall, the write drivers release four
+       stages later, precharge starts four stages after that, and ROWEN (hence WLB) follows precharge.
+     - ``write_release_order`` row (``read.wwl_to_precharge_ns`` above 0 at every corner) and the
+       pattern bench at every corner.
+   * - DR2
+     - A same-type diode switch drops only about 0.14 V on fast, hot silicon and leakage misses the limit.
+     - serious
+     - Weak-on devices take the published form: an NMOS follower from VDDA (body on VSS) and a PMOS to VSS
+       with its n-well on VDDA. One device per switch, sized from the switch study.
+     - ``standby_leakage`` row at ff_hot, ``hold_snm`` at five corners, doc/switch_study.rst.
+   * - DR3
+     - Floating bitlines bypass both switches.
+     - serious
+     - Precharge comes from VDDC and stays on in sleep. Write drivers and the reference stack are footed
+       on VSSC. VDDA feeds only the upper switches and the n-wells.
+     - standby bench (VDDA current apart from VDD).
+   * - DR4
+     - Cold rails settle in milliseconds and a short sleep passes silently.
+     - serious
+     - The pattern bench sleeps 15 ms with a 2 us maximum step and reports VDDC - VSSC of column 0, its
+       drift over the last tenth of the sleep and its distance from a standby reference column. The wake
+       pass counts as failed when the drift exceeds 2 mV or the distance 20 mV.
+     - pattern bench figures ``sleep_drift_mv``, ``sleep_reference_error_mv``, ``sleep_settled``;
+       ``standby_start`` row.
+   * - DR5
+     - The longest run is larger than planned and CI time is at risk.
+     - serious
+     - Q drives one kit buffer input with 5 fF of wire. The sleep uses a 2 us maximum step, KLU and gear.
+       Bench times are recorded.
+     - runs/bench_times.rst and CI wall time.
+   * - DR6
+     - Sense rows with samples but no corners would run at tt only.
+     - minor
+     - Both sense rows list all five corners in the locked limits.
+     - the lock.
+   * - DR7
+     - READY rose after the edge whose access it allowed.
+     - minor
+     - sleep_seq runs on falling edges, READY rises at W1 and the access at the next rising edge is served.
+     - tests/test_logic_netlist.py (gate netlist in ngspice), pattern bench.
+   * - DR8
+     - A read wordline held through a clock stopped high lets the floating storage node drift.
+     - minor
+     - The read wordline closes after the sense amplifier fires (DONE latch in access_timing). CLK may be
+       stopped only low.
+     - not yet run: the recorded run with a 1 us high phase at ff_hot is on the pending list.
+   * - DR9
+     - The hold budget left out the switches' own mismatch.
+     - minor
+     - The hold bench draws mismatch on the column's own switches too.
+     - ``hold_snm`` at five corners.
+   * - DR10
+     - The pattern bench expected 512 bits but read 768.
+     - minor
+     - The pattern bench now reads 1024 bits in four passes (a unique-word pass was added, see R1 below).
+       A bit not read counts as an error. Errors are printed per pass.
+     - pattern bench, tests/test_macro_check.py.
+   * - DR11
+     - The split was asymmetric and the reference mismatch was left out.
+     - minor
+     - The reference is footed on VSSC and built from two cell read paths in series. The sense bench takes
+       each sample's split from a real read per polarity.
+     - ``sense_margin_one`` and ``sense_margin_zero``.
+   * - DR12
+     - The read bench loaded the timing nets with one column.
+     - minor
+     - The read bench runs on the whole macro. The sense bench hangs the other columns' gate load on WL,
+       SAE, RREF and PRE_N.
+     - read and sense benches.
+   * - DR13
+     - The control logic's power share was too low.
+     - minor
+     - Control and clock are budgeted at 65 uW. Bench drivers and loads sit on their own supply.
+     - ``active_power`` row, power bench prints VDD and VDDA power apart.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A checkerboard depends on A0 alone, so a decoder that ignores A1 to A3 passes every row.
+     - serious
+     - The pattern bench starts with a pass that writes a different word to each of the 16 addresses
+       (word ``a`` holds ``a * 0x1111 ^ 0x5A5A``) and reads all of them back. Its wrong bits count in
+       ``pattern.errors``.
+     - pattern bench ``errors_unique``, tests/test_macro_check.py.
+   * - R2
+     - A straight leakage ramp that has lost under 20 mV passes the 2 mV drift check.
+     - serious
+     - Just before W0 the pattern bench compares VDDC - VSSC of column 0 with a reference column held in
+       standby at its operating point, at the same corner. More than 20 mV apart fails the wake pass.
+     - pattern bench ``sleep_reference_error_mv``.
+   * - R3
+     - No bench checks that a mismatched cell can be written at sf_cold.
+     - serious
+     - Not built yet. A recorded make target for the write margin over 100 samples at sf_cold is on the
+       pending list.
+     - signoff/pending (write_margin).

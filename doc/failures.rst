@@ -1,0 +1,28 @@
+Design failures
+===============
+
+Each entry is a failure met while building the macro, with its cause and the fix that is now in place.
+
+Main switches set the standby drop
+----------------------------------
+
+The first switch cut used 4 um main devices at minimum length. The column settled at only 0.25 V of drop
+per rail at ff_hot and leaked 520 pA per bit, because the off current of the main devices (about 6 nA for
+the PMOS) was larger than the column's own leakage, so the weak devices never set the rails. The main PMOS
+is now 2 um at 0.4 um length (four times less off current) and the main NMOS 1.5 um at minimum length.
+
+Longer NMOS leaks more
+----------------------
+
+On sg13_lv the NMOS off current rises with gate length up to about 0.6 um (0.087 nA at 0.13 um against
+0.67 nA at 0.3 um, 0.3 um wide, ff_hot, 0.6 V drain, 0.35 V reverse body bias). A cell and a weak NMOS
+follower drawn at 0.18 um leaked more than at 0.13 um. Every NMOS in the cell and the switches is now at
+0.13 um. PMOS devices behave as expected and the cell pull-ups use 0.4 um.
+
+Cells started metastable in the macro
+-------------------------------------
+
+The whole-macro operating point left every cell at Q = QB = 0.5 V and drew 470 uA from VDDA at the first
+time point. The nodesets on the storage nodes were lost when the solver fell back to gmin stepping. The
+benches now hold the storage nodes and the sense amplifier output latches with ``.ic`` during the first
+operating point, which survives the stepping, and release them at the start of the transient.

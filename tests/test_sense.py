@@ -1,0 +1,426 @@
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "sense.py"
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("sense", SCRIPT)
+sense = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(sense)
+
+VDD = 1.2
+NS = 1e-9
+
+
+# HELPERS
+
+def ramp(time, start, stop, low, high):
+    return np.interp(time, [start, stop], [low, high])
+
+
+def read_wave(line_drop, cell_drop, q_start, q_end, enable_at=1.0 * NS):
+    """Clock at 0.5 ns, lines falling from 0.8 ns at the given rates in V/ns, enable over 0.1 ns."""
+    time = np.arange(0, 3001) * 1e-12
+    falling = np.clip(time - 0.8 * NS, 0, None) / NS
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(clk)": ramp(time, 0.5 * NS, 0.55 * NS, 0, VDD),
+        "v(sae)": ramp(time, enable_at, enable_at + 0.1 * NS, 0, VDD),
+        "v(xcol.bl)": VDD - line_drop * falling,
+        "v(xcol.blb)": VDD - cell_drop * falling,
+        "v(q)": ramp(time, 2.0 * NS, 2.1 * NS, q_start, q_end),
+        "v(xcol.xsa.set_n)": np.full_like(time, VDD),
+        "v(xcol.xsa.reset_n)": np.full_like(time, VDD),
+    }
+
+
+def search_wave(set_end, reset_end, q_end):
+    time = np.arange(0, 2001) * 1e-12
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(clk)": np.zeros_like(time),
+        "v(sae)": ramp(time, 0.2 * NS, 0.3 * NS, 0, VDD),
+        "v(xcol.bl)": np.full_like(time, 1.0),
+        "v(xcol.blb)": np.full_like(time, 1.0),
+        "v(q)": ramp(time, 0.6 * NS, 0.7 * NS, VDD - q_end, q_end),
+        "v(xcol.xsa.set_n)": ramp(time, 0.3 * NS, 0.4 * NS, VDD, set_end),
+        "v(xcol.xsa.reset_n)": ramp(time, 0.3 * NS, 0.4 * NS, VDD, reset_end),
+    }
+
+
+def comparator(threshold, calls):
+    def decide(difference):
+        calls.append(difference)
+        return difference > threshold
+    return decide
+
+
+# MARGINS
+
+def test_margins_with_positive_offsets():
+    assert sense.margins(0.100, 0.080, 0.010, 0.004) == pytest.approx((0.090, 0.084))
+
+
+def test_margins_with_negative_offsets():
+    assert sense.margins(0.080, 0.100, -0.010, -0.004) == pytest.approx((0.090, 0.096))
+
+
+# SEARCH
+
+@pytest.mark.parametrize("threshold", [0.0123, -0.0471, 0.0])
+def test_bisect_finds_threshold(threshold):
+    calls = []
+    found = sense.bisect(comparator(threshold, calls), -0.150, 0.150, 12)
+    assert found == pytest.approx(threshold, abs=0.3 / 2 ** 12)
+    assert len(calls) == 12
+
+
+def test_bisect_checks_an_end_that_was_never_simulated():
+    calls = []
+    found = sense.bisect(comparator(0.14995, calls), -0.150, 0.150, 12)
+    assert found == pytest.approx(0.14995, abs=0.3 / 2 ** 12)
+    assert calls[-1] == 0.150
+    assert len(calls) == 13
+
+
+@pytest.mark.parametrize("threshold", [0.2, -0.2])
+def test_bisect_fails_outside_range(threshold):
+    with pytest.raises(sense.BenchError, match="never flipped"):
+        sense.bisect(comparator(threshold, []), -0.150, 0.150, 12)
+
+
+def test_bisect_passes_on_decision_failures():
+    def decide(difference):
+        raise sense.BenchError("the sense amplifier did not resolve in a search run")
+    with pytest.raises(sense.BenchError, match="did not resolve"):
+        sense.bisect(decide, -0.150, 0.150, 12)
+
+
+# WAVEFORM ARITHMETIC
+
+def test_crossing_interpolates_and_keeps_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert sense.crossing(time, values, 0.25, rising=True) == pytest.approx(0.25)
+    assert sense.crossing(time, values, 0.25, rising=False) == pytest.approx(1.75)
+    assert sense.crossing(time, values, 0.25, rising=True, after=1.0) == pytest.approx(2.25)
+    assert sense.crossing(time, values, 2.0, rising=True) is None
+
+
+# READS
+
+def test_read_of_a_one():
+    # at 1.05 ns the lines have fallen for 0.25 ns: BL by 50 mV, BLB by 150 mV
+    read = sense.measure_read(read_wave(0.2, 0.6, 0.0, VDD), VDD, stored=True)
+    assert read["split"] == pytest.approx(0.100, abs=1e-6)
+    assert read["common_mode"] == pytest.approx(VDD - 0.100, abs=1e-6)
+    assert read["rise"] == pytest.approx(0.06 * NS, rel=1e-3)
+
+
+def test_read_of_a_zero():
+    read = sense.measure_read(read_wave(0.6, 0.0, VDD, 0.0), VDD, stored=False)
+    assert read["split"] == pytest.approx(0.150, abs=1e-6)
+
+
+def test_split_takes_the_enable_crossing():
+    early = sense.measure_read(read_wave(0.2, 0.6, 0.0, VDD), VDD, stored=True)
+    late = sense.measure_read(read_wave(0.2, 0.6, 0.0, VDD, enable_at=1.25 * NS), VDD, stored=True)
+    assert late["split"] - early["split"] == pytest.approx(0.4 * 0.25, abs=1e-6)
+
+
+def test_swapped_lines_give_a_negative_split():
+    read = sense.measure_read(read_wave(0.6, 0.2, 0.0, VDD), VDD, stored=True)
+    assert read["split"] == pytest.approx(-0.100, abs=1e-6)
+
+
+@pytest.mark.parametrize("q_start, q_end, stored", [(0.0, 0.0, True), (VDD, VDD, False), (0.0, 0.6, True)])
+def test_wrong_output_fails(q_start, q_end, stored):
+    with pytest.raises(sense.BenchError, match="Q ended"):
+        sense.measure_read(read_wave(0.2, 0.6, q_start, q_end), VDD, stored=stored)
+
+
+def test_wrong_output_names_the_split_and_latch():
+    wave = read_wave(0.2, 0.6, 0.0, 0.0)
+    wave["v(xcol.xsa.set_n)"] = ramp(wave["time"], 1.1 * NS, 1.3 * NS, VDD, 0.7)
+    with pytest.raises(sense.BenchError, match=r"\+100.0 mV, then SET_N fell to 0.700 V and RESET_N to 1.200 V"):
+        sense.measure_read(wave, VDD, stored=True)
+
+
+def test_output_that_starts_right_proves_nothing():
+    with pytest.raises(sense.BenchError, match="Q started"):
+        sense.measure_read(read_wave(0.2, 0.6, VDD, VDD), VDD, stored=True)
+
+
+def test_read_without_enable_fails():
+    wave = read_wave(0.2, 0.6, 0.0, VDD)
+    wave["v(sae)"] = np.zeros_like(wave["time"])
+    with pytest.raises(sense.BenchError, match="never fired"):
+        sense.measure_read(wave, VDD, stored=True)
+
+
+def test_enable_before_the_clock_fails():
+    wave = read_wave(0.2, 0.6, 0.0, VDD, enable_at=0.2 * NS)
+    with pytest.raises(sense.BenchError, match="before the clock"):
+        sense.measure_read(wave, VDD, stored=True)
+
+
+def test_wrong_supply_fails():
+    with pytest.raises(sense.BenchError, match="supply"):
+        sense.measure_read(read_wave(0.2, 0.6, 0.0, VDD), 1.08, stored=True)
+
+
+def test_simulated_read_excerpt():
+    wave = sense.read_wrdata(CASES / "sense_read_one.txt")
+    assert len(wave["time"]) == 28
+    read = sense.measure_read(wave, 1.08, stored=True)
+    assert read["split"] == pytest.approx(0.03837, abs=1e-5)
+    assert read["common_mode"] == pytest.approx(0.7626, abs=1e-4)
+
+
+# SEARCH DECISIONS
+
+def test_decision_one_and_zero():
+    assert sense.decision(search_wave(0.0, VDD, VDD), VDD) is True
+    assert sense.decision(search_wave(VDD, 0.0, 0.0), VDD) is False
+
+
+@pytest.mark.parametrize("set_end, reset_end, q_end", [(0.5, 0.7, VDD), (0.0, 0.0, VDD), (0.0, VDD, 0.6)])
+def test_unresolved_decision_fails(set_end, reset_end, q_end):
+    with pytest.raises(sense.BenchError):
+        sense.decision(search_wave(set_end, reset_end, q_end), VDD)
+
+
+def test_output_against_latch_fails():
+    with pytest.raises(sense.BenchError, match="disagrees"):
+        sense.decision(search_wave(0.0, VDD, 0.0), VDD)
+
+
+def test_decision_without_enable_fails():
+    wave = search_wave(0.0, VDD, VDD)
+    wave["v(sae)"] = np.zeros_like(wave["time"])
+    with pytest.raises(sense.BenchError, match="never rose"):
+        sense.decision(wave, VDD)
+
+
+# SIMULATOR OUTPUT
+
+def test_wrdata_columns():
+    wave = sense.read_wrdata(CASES / "sense_read_one.txt")
+    assert set(wave) == {"time", *sense.VECTORS}
+    assert wave["v(vdd)"][0] == pytest.approx(1.08)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:1], "no waveform"),
+    (lambda lines: [lines[0].replace("v(xcol.blb)", "v(xcol.blx)")] + lines[1:], "lacks v\\(xcol.blb\\)"),
+    (lambda lines: lines[:5] + [lines[5].replace("e-", "x-", 1)] + lines[6:], "line 6"),
+    (lambda lines: lines[:5] + [lines[5].rsplit(None, 1)[0]] + lines[6:], "line 6"),
+    (lambda lines: lines[:5] + [lines[5].replace(lines[5].split()[3], "nan")] + lines[6:], "line 6"),
+    (lambda lines: [lines[0], lines[2], lines[1]] + lines[3:], "backwards"),
+])
+def test_garbled_wrdata_fails(tmp_path, change, message):
+    lines = (CASES / "sense_read_one.txt").read_text().splitlines()
+    path = tmp_path / "read.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(sense.BenchError, match=message):
+        sense.read_wrdata(path)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(sense.BenchError, match="cannot read"):
+        sense.read_wrdata(tmp_path / "absent.txt")
+
+
+# LOADS
+
+CELLS = """
+.subckt sense_amp BL BLB SAE Q VDD VSS
+XTAIL TAIL SAE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+XIN MID BL TAIL VSS sg13_lv_nmos w=2u l=1u
+XPRE SET_N SAE VDD VDD sg13_lv_pmos w=0.3u
++ l=0.13u $ precharge
+.ends
+"""
+
+
+def test_load_without_cell_fails():
+    with pytest.raises(sense.BenchError, match="bitcell"):
+        sense.load_devices(sense.read_subcircuits(CELLS))
+
+
+def test_load_devices_of_one_net(monkeypatch):
+    monkeypatch.setattr(sense, "LOADS", (("SAE", "sense_amp", "SAE"),))
+    lines = sense.load_devices(sense.read_subcircuits(CELLS), copies=15).splitlines()
+    assert lines == ["XLSAE_XTAIL 0 SAE 0 0 sg13_lv_nmos w=45u l=0.13u ng=30",
+                     "XLSAE_XPRE VDD SAE VDD VDD sg13_lv_pmos w=4.5u l=0.13u ng=15"]
+
+
+def test_load_without_gate_fails(monkeypatch):
+    monkeypatch.setattr(sense, "LOADS", (("BLB", "sense_amp", "BLB"),))
+    with pytest.raises(sense.BenchError, match="no gate"):
+        sense.load_devices(sense.read_subcircuits(CELLS))
+
+
+def test_load_devices_of_the_project_cells():
+    text = "".join((ROOT / "cells" / f"{cell}.spice").read_text()
+                   for cell in ("bitcell", "sense_amp", "precharge_write", "wl_driver"))
+    lines = sense.load_devices(sense.read_subcircuits(text)).splitlines()
+    nets = {line.split()[2] for line in lines}
+    assert nets == {net for net, _, _ in sense.LOADS}
+
+
+@pytest.mark.parametrize("text, value", [("2.5u", 2.5e-6), ("0.13u", 0.13e-6), ("3meg", 3e6),
+                                         ("1e-6", 1e-6), ("15f", 15e-15), ("2", 2.0)])
+def test_spice_numbers(text, value):
+    assert sense.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(sense.BenchError):
+        sense.spice_number("u2")
+
+
+# WHOLE BENCH ON A MODEL OF THE SIMULATOR
+
+class FakeSpice:
+    """Serves the reads of read_wave and a comparator with a threshold per stored value."""
+
+    def __init__(self, thresholds, wrong_read=False):
+        self.thresholds, self.wrong_read = thresholds, wrong_read
+        self.stored, self.searching = True, False
+        self.sources, self.common_modes, self.enables = {}, [], []
+
+    def run(self, *commands):
+        for command in commands:
+            if command == "alterparam stored=0":
+                self.stored = False
+            elif command == "reset":
+                self.searching = False
+            elif command.startswith("alter rfbl"):
+                self.searching = True
+            elif command.startswith("alter @vfsae"):
+                self.enables.append(command)
+            elif match := re.fullmatch(r"alter (vfblb?) dc = (\S+)", command):
+                self.sources[match[1]] = float(match[2])
+        return []
+
+    def transient(self, step, stop, name):
+        if not self.searching:
+            if self.stored:
+                return read_wave(0.2, 0.6, 0.0, 0.0 if self.wrong_read else VDD)
+            return read_wave(0.6, 0.0, VDD, 0.0)
+        self.common_modes.append((self.sources["vfbl"] + self.sources["vfblb"]) / 2)
+        one = self.sources["vfbl"] - self.sources["vfblb"] > self.thresholds[self.stored]
+        return search_wave(0.0 if one else VDD, VDD if one else 0.0, VDD if one else 0.0)
+
+    def close(self):
+        pass
+
+
+def fake_bench(monkeypatch, spice):
+    monkeypatch.setattr(sense, "write_deck", lambda folder, header, netlist: folder / "sense.sp")
+    monkeypatch.setattr(sense, "Ngspice", lambda deck, folder, log: spice)
+
+
+@pytest.mark.parametrize("threshold_one, threshold_zero", [(0.007, -0.004), (-0.004, 0.007)])
+def test_bench_figures(tmp_path, monkeypatch, threshold_one, threshold_zero):
+    spice = FakeSpice({True: threshold_one, False: threshold_zero})
+    fake_bench(monkeypatch, spice)
+    figures = dict(sense.simulate(tmp_path, "header", "netlist", VDD))
+    resolution = 0.3 / 2 ** sense.SEARCH_STEPS
+    assert figures["split_one_mv"] == pytest.approx(0.100, abs=1e-6)
+    assert figures["split_zero_mv"] == pytest.approx(0.150, abs=1e-6)
+    assert figures["offset_one_mv"] == pytest.approx(threshold_one, abs=resolution)
+    assert figures["offset_zero_mv"] == pytest.approx(threshold_zero, abs=resolution)
+    assert figures["margin_one_mv"] == pytest.approx(0.100 - threshold_one, abs=resolution)
+    assert figures["margin_zero_mv"] == pytest.approx(0.150 + threshold_zero, abs=resolution)
+
+    # each search sits at its own read's common mode and ramps the enable at its slope
+    steps = sense.SEARCH_STEPS
+    assert spice.common_modes[:steps] == pytest.approx([VDD - 0.100] * steps, abs=1e-6)
+    assert spice.common_modes[steps:] == pytest.approx([VDD - 0.075] * steps, abs=1e-6)
+    assert len(spice.common_modes) == 2 * steps
+    assert all("2e-10 0 3e-10 1.2 " in enable for enable in spice.enables)
+
+
+def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}))
+    monkeypatch.setattr(sense, "settings", lambda environment: (tmp_path, "header", "netlist", VDD))
+    assert sense.main() == 0
+    pairs = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    values = {name: float(value) for name, value in pairs}
+    assert len(pairs) == len(values) == 6
+    resolution_mv = 300.0 / 2 ** sense.SEARCH_STEPS
+    assert values["margin_one_mv"] == pytest.approx(93.0, abs=resolution_mv)
+    assert values["margin_zero_mv"] == pytest.approx(146.0, abs=resolution_mv)
+    assert values["split_one_mv"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_bench_fails_on_a_wrong_read(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, wrong_read=True))
+    monkeypatch.setattr(sense, "settings", lambda environment: (tmp_path, "header", "netlist", VDD))
+    assert sense.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "read of a one" in captured.err
+
+
+def test_bench_fails_on_a_dead_amplifier(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, FakeSpice({True: 0.3, False: 0.3}))
+    monkeypatch.setattr(sense, "settings", lambda environment: (tmp_path, "header", "netlist", VDD))
+    assert sense.main() == 1
+    assert capsys.readouterr().out == ""
+
+
+# COMMAND
+
+def test_missing_environment_fails():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=env,
+                            cwd=ROOT, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_garbled_vdd_fails(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(SCRIPT),
+               SIGNOFF_NETLIST=str(SCRIPT), SIGNOFF_VDD="1.2V")
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=env,
+                            cwd=ROOT, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_VDD" in result.stderr
+
+
+# NGSPICE SESSION
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_session_runs_and_reports_failures(tmp_path):
+    (tmp_path / "rc.sp").write_text("rc\nV1 a 0 PWL(0 0 1p 1)\nR1 a b 1k\nC1 b 0 1p\n.end\n")
+    spice = sense.Ngspice(tmp_path / "rc.sp", tmp_path, tmp_path / "ngspice.log")
+    try:
+        spice.run("set wr_singlescale", "set wr_vecnames")
+        spice.run("tran 10p 2n", "wrdata rc.txt v(a) v(b)")
+        wave = sense.read_wrdata(tmp_path / "rc.txt", names=("v(a)", "v(b)"))
+        assert wave["time"][-1] == pytest.approx(2e-9)
+        assert np.interp(1e-9, wave["time"], wave["v(b)"]) == pytest.approx(1 - 1 / np.e, abs=0.01)
+        with pytest.raises(sense.BenchError, match="no such command"):
+            spice.run("frobnicate")
+        with pytest.raises(sense.BenchError, match="stopped"):
+            spice.run("quit")
+        with pytest.raises(sense.BenchError, match="stopped"):
+            spice.run("tran 10p 2n")
+    finally:
+        spice.close()

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Standby rails, leakage and hold SNM of one column against the sizes of its SVL switches."""
+import argparse
+import csv
+import itertools
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+CORNERS = {
+    "tt": ("tt", 1.2, 27),
+    "ss_cold": ("ss", 1.08, -20),
+    "ff_hot": ("ff", 1.32, 85),
+    "sf_cold": ("sf", 1.08, -20),
+    "fs_hot": ("fs", 1.08, 85),
+}
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def resized(cell, sizes):
+    """The switch cell with its two devices at the sizes given as (width, length) in um."""
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    for device, (width, length) in sizes.items():
+        pattern = re.compile(rf"^({device} .*?) w=\S+ l=\S+", re.M)
+        text, count = pattern.subn(rf"\g<1> w={width}u l={length}u", text)
+        if count != 1:
+            raise SystemExit(f"{device} not found once in {cell}")
+    return text
+
+
+def deck(corner, weak_n, weak_p, main_p, main_n):
+    process, vdd, temp = CORNERS[corner]
+    hold = (ROOT / "benches" / "hold.sp").read_text().splitlines()
+    body = [line for line in hold[1:] if not line.startswith(".include") and not line.startswith(".param vdd")]
+    body = "\n".join(body).replace('echo "cell_v = $&rail_span"',
+                                   'echo "cell_v = $&rail_span"\nlet leak = -i(vvdda) / 16 * 1e12\n'
+                                   'echo "leak_pa_per_bit = $&leak"', 1)
+    parts = [
+        "switch study: hold bench with resized switches",
+        f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    for cell in ("bitcell", "precharge_write", "sense_amp"):
+        parts.append((ROOT / "cells" / f"{cell}.spice").read_text())
+    parts.append(resized("svl_upper", {"XWEAK": weak_n, "XMAIN": main_p}))
+    parts.append(resized("svl_lower", {"XWEAK": weak_p, "XMAIN": main_n}))
+    parts.append((ROOT / "cells" / "column.spice").read_text())
+    parts.append(body)
+    return "\n".join(parts) + "\n"
+
+
+def run(case):
+    corner, sizes = case
+    with tempfile.TemporaryDirectory(prefix="study_") as folder:
+        Path(folder, ".spiceinit").write_text(f"osdi '{MODELS}/osdi/psp103.osdi'\n")
+        Path(folder, "deck.sp").write_text(deck(corner, *sizes))
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=900)
+        snm = subprocess.run([sys.executable, str(ROOT / "benches" / "snm.py"), folder],
+                             capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in (result.stdout + snm.stdout).splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = {"vddc", "vssc", "cell_v", "leak_pa_per_bit", "snm_mv"} - set(figures)
+    if result.returncode or snm.returncode or missing:
+        raise RuntimeError(f"{corner} {sizes}: missing {sorted(missing)}\n{result.stdout[-1500:]}\n{snm.stderr}")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    size = lambda text: tuple(float(value) for value in text.split(","))
+    parser.add_argument("--weak-n", nargs="+", type=size, default=[(0.15, 0.13)])
+    parser.add_argument("--weak-p", nargs="+", type=size, default=[(0.3, 0.4)])
+    parser.add_argument("--main-p", nargs="+", type=size, default=[(2, 0.4)])
+    parser.add_argument("--main-n", nargs="+", type=size, default=[(1.5, 0.13)])
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", default="-")
+    args = parser.parse_args()
+
+    cases = [(corner, sizes) for sizes in itertools.product(args.weak_n, args.weak_p, args.main_p, args.main_n)
+             for corner in args.corners]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(run, cases))
+
+    out = sys.stdout if args.out == "-" else open(args.out, "w", newline="")
+    writer = csv.writer(out)
+    writer.writerow(["corner", "weak_n", "weak_p", "main_p", "main_n", "vddc", "vssc", "cell_v",
+                     "leak_pa_per_bit", "snm_mv"])
+    for (corner, sizes), figures in zip(cases, results):
+        writer.writerow([corner] + ["/".join(f"{value:g}" for value in size) for size in sizes]
+                        + [f"{figures[name]:.4f}" for name in ("vddc", "vssc", "cell_v")]
+                        + [f"{figures['leak_pa_per_bit']:.1f}", f"{figures['snm_mv']:.1f}"])
+
+
+if __name__ == "__main__":
+    main()
