@@ -11,8 +11,8 @@ all: logic generated
 # GENERATED NETLISTS AND DECKS
 generated:
 	$(PYTHON) cells/gen_levels.py
-	$(PYTHON) benches/pattern_stim.py
-	git diff --exit-code -- cells/column.spice cells/pirstandbyram.spice cells/row_decoder.spice benches/pattern.sp \
+	$(PYTHON) benches/host.py
+	git diff --exit-code -- cells/column.spice cells/pirstandbyram.spice cells/row_decoder.spice benches/pattern.sp benches/read.sp benches/power.sp \
 		|| (echo "generated files differ from their generators"; exit 1)
 
 sim: all

@@ -15,23 +15,51 @@ XCOL
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 VDD 0 Q VDD VDDA 0 column
 
-* DATA
-.nodeset v(xcol.xc0.q)=0 v(xcol.xc0.qb)={vdd} v(xcol.xc1.q)={vdd} v(xcol.xc1.qb)=0
-.nodeset v(xcol.xc2.q)=0 v(xcol.xc2.qb)={vdd} v(xcol.xc3.q)={vdd} v(xcol.xc3.qb)=0
-.nodeset v(xcol.xc4.q)=0 v(xcol.xc4.qb)={vdd} v(xcol.xc5.q)={vdd} v(xcol.xc5.qb)=0
-.nodeset v(xcol.xc6.q)=0 v(xcol.xc6.qb)={vdd} v(xcol.xc7.q)={vdd} v(xcol.xc7.qb)=0
-.nodeset v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd} v(xcol.xc9.q)={vdd} v(xcol.xc9.qb)=0
-.nodeset v(xcol.xc10.q)=0 v(xcol.xc10.qb)={vdd} v(xcol.xc11.q)={vdd} v(xcol.xc11.qb)=0
-.nodeset v(xcol.xc12.q)=0 v(xcol.xc12.qb)={vdd} v(xcol.xc13.q)={vdd} v(xcol.xc13.qb)=0
-.nodeset v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd} v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
+* DATA TAPS
+* Every tap reaches a node inside the column by its flattened name, which keeps the cell under test on
+* its own devices and mismatch draw. gmin stepping can leave cells metastable, so these taps hold the
+* data (ones in odd rows) while the first point converges and then fade over 16 decades in a DC
+* sweep of FADE. Its last point is the standby operating point.
+VFADE FADE 0 0
+BTAPG TAPG 0 V = 1e-2 * pow(10, -v(fade))     $ tap conductance in siemens
+BT0H xcol.xc0.qb 0 I = v(tapg) * (v(xcol.xc0.qb) - v(vdd))
+BT0L xcol.xc0.q 0 I = v(tapg) * v(xcol.xc0.q)
+BT1H xcol.xc1.q 0 I = v(tapg) * (v(xcol.xc1.q) - v(vdd))
+BT1L xcol.xc1.qb 0 I = v(tapg) * v(xcol.xc1.qb)
+BT2H xcol.xc2.qb 0 I = v(tapg) * (v(xcol.xc2.qb) - v(vdd))
+BT2L xcol.xc2.q 0 I = v(tapg) * v(xcol.xc2.q)
+BT3H xcol.xc3.q 0 I = v(tapg) * (v(xcol.xc3.q) - v(vdd))
+BT3L xcol.xc3.qb 0 I = v(tapg) * v(xcol.xc3.qb)
+BT4H xcol.xc4.qb 0 I = v(tapg) * (v(xcol.xc4.qb) - v(vdd))
+BT4L xcol.xc4.q 0 I = v(tapg) * v(xcol.xc4.q)
+BT5H xcol.xc5.q 0 I = v(tapg) * (v(xcol.xc5.q) - v(vdd))
+BT5L xcol.xc5.qb 0 I = v(tapg) * v(xcol.xc5.qb)
+BT6H xcol.xc6.qb 0 I = v(tapg) * (v(xcol.xc6.qb) - v(vdd))
+BT6L xcol.xc6.q 0 I = v(tapg) * v(xcol.xc6.q)
+BT7H xcol.xc7.q 0 I = v(tapg) * (v(xcol.xc7.q) - v(vdd))
+BT7L xcol.xc7.qb 0 I = v(tapg) * v(xcol.xc7.qb)
+BT8H xcol.xc8.qb 0 I = v(tapg) * (v(xcol.xc8.qb) - v(vdd))
+BT8L xcol.xc8.q 0 I = v(tapg) * v(xcol.xc8.q)
+BT9H xcol.xc9.q 0 I = v(tapg) * (v(xcol.xc9.q) - v(vdd))
+BT9L xcol.xc9.qb 0 I = v(tapg) * v(xcol.xc9.qb)
+BT10H xcol.xc10.qb 0 I = v(tapg) * (v(xcol.xc10.qb) - v(vdd))
+BT10L xcol.xc10.q 0 I = v(tapg) * v(xcol.xc10.q)
+BT11H xcol.xc11.q 0 I = v(tapg) * (v(xcol.xc11.q) - v(vdd))
+BT11L xcol.xc11.qb 0 I = v(tapg) * v(xcol.xc11.qb)
+BT12H xcol.xc12.qb 0 I = v(tapg) * (v(xcol.xc12.qb) - v(vdd))
+BT12L xcol.xc12.q 0 I = v(tapg) * v(xcol.xc12.q)
+BT13H xcol.xc13.q 0 I = v(tapg) * (v(xcol.xc13.q) - v(vdd))
+BT13L xcol.xc13.qb 0 I = v(tapg) * v(xcol.xc13.qb)
+BT14H xcol.xc14.qb 0 I = v(tapg) * (v(xcol.xc14.qb) - v(vdd))
+BT14L xcol.xc14.q 0 I = v(tapg) * v(xcol.xc14.q)
+BT15H xcol.xc15.q 0 I = v(tapg) * (v(xcol.xc15.q) - v(vdd))
+BT15L xcol.xc15.qb 0 I = v(tapg) * v(xcol.xc15.qb)
 
 * The output latch of the sense amplifier is symmetric and would settle at its metastable point.
 .nodeset v(xcol.xsa.latch)=0 v(xcol.xsa.latch_n)={vdd}
 
-* BENCH TAPS
-* The taps reach nodes inside the column by their flattened names, which keeps the cell under test on
-* its own devices and mismatch draw. They stay open (1e15 ohm) for the operating point, and alter
-* closes them (1 mohm) for the sweeps.
+* RAIL AND STORAGE NODE TAPS
+* Open (1e15 ohm) for the operating point, closed (1 mohm) by alter for the butterfly sweeps.
 RTAPC xcol.vddc TAPC 1e15
 VTAPC TAPC 0 0
 RTAPS xcol.vssc TAPS 1e15
@@ -45,25 +73,28 @@ VTAPQB TAPQB 0 0
 set num_threads=1
 
 * STANDBY OPERATING POINT
-* The second pass sets the rail taps to the first answer, so the open taps draw nothing.
-op
-let rail_high = v(xcol.vddc)
-let rail_low = v(xcol.vssc)
+* The second sweep sets the rail taps to the first answer, so the open taps draw nothing.
+dc vfade 0 16 0.5
+let point = length(v(xcol.vddc)) - 1
+let rail_high = v(xcol.vddc)[point]
+let rail_low = v(xcol.vssc)[point]
 alter vtapc dc = rail_high
 alter vtaps dc = rail_low
-op
-let rail_high = v(xcol.vddc)
-let rail_low = v(xcol.vssc)
+dc vfade 0 16 0.5
+let point = length(v(xcol.vddc)) - 1
+let rail_high = v(xcol.vddc)[point]
+let rail_low = v(xcol.vssc)[point]
 let rail_span = rail_high - rail_low
 echo "vddc = $&rail_high"
 echo "vssc = $&rail_low"
 echo "cell_v = $&rail_span"
 
-* RAILS HELD
+* RAILS HELD, DATA TAPS FADED
 alter vtapc dc = rail_high
 alter vtaps dc = rail_low
 alter rtapc = 1m
 alter rtaps = 1m
+alter vfade dc = 16
 let step = rail_span / 400
 set low = $&rail_low
 set high = $&rail_high

@@ -1,4 +1,4 @@
-Standby of the whole macro: checkerboard write, sleep entry, clock stopped, rails settled
+Standby of the whole macro: power-up, reset, sleep entry, clock stopped, rails settled
 
 .include $ROOT/build/logic/sram_ctrl.spice
 .include $ROOT/cells/column.spice
@@ -8,8 +8,8 @@ Standby of the whole macro: checkerboard write, sleep entry, clock stopped, rail
 .param vdd=1.2
 
 * SUPPLIES
-* The macro powers up from 0 V under reset. An operating point at full supply leaves the cells and
-* latches metastable, and the transient then stops with a timestep too small.
+* The macro powers up from 0 V under reset. An operating point at full supply leaves cells and
+* latches metastable, and the transient then stops on a timestep too small.
 VVDD VDD 0 PWL(0 0 5n {vdd})
 VVDDA VDDA 0 PWL(0 0 5n {vdd})
 VBENCH VB 0 PWL(0 0 5n {vdd})
@@ -17,36 +17,22 @@ VREFD REFD 0 {vdd}
 VREFA REFA 0 {vdd}
 
 * MACRO
-XDUT CLK RST_N CE WE A0 A1 A2 A3
-+ DE DO DE DO DE DO DE DO DE DO DE DO DE DO DE DO
+XDUT CLK RST_N IDLE IDLE IDLE IDLE IDLE IDLE
++ IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE
 + SLEEP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY VDD VDDA 0 pirstandbyram
 
 * HOST
-* Reset for two cycles, the 16 checkerboard writes in cycles 3 to 18 (even words 0x5555), SLEEP
-* from cycle 19, so READY falls at 400 ns (F0) and SLP rises at 420 ns (F1). CLK stops low at 440 ns.
-VSCLK CLK_S 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n 22)
+* Reset for two cycles, READY at 60 ns, SLEEP from 62 ns, so READY falls at 80 ns (F0) and SLP
+* rises at 100 ns (F1). CLK stops low at 120 ns. No access is made, so the cells keep their
+* power-up data.
+VSCLK CLK_S 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n 6)
 VSRST RST_N_S 0 PWL(0 0 42n 0 42.1n {vdd})
-VSCE CE_S 0 PWL(0 0 62n 0 62.1n {vdd} 382n {vdd} 382.1n 0)
-VSWE WE_S 0 PWL(0 0 62n 0 62.1n {vdd} 382n {vdd} 382.1n 0)
-VSA0 A0_S 0 PULSE(0 {vdd} 82n 100p 100p 19.9n 40n 8)
-VSA1 A1_S 0 PULSE(0 {vdd} 102n 100p 100p 39.9n 80n 4)
-VSA2 A2_S 0 PULSE(0 {vdd} 142n 100p 100p 79.9n 160n 2)
-VSA3 A3_S 0 PULSE(0 {vdd} 222n 100p 100p 159.9n 320n 1)
-VSDE DE_S 0 PULSE(0 {vdd} 62n 100p 100p 19.9n 40n 8)
-VSDO DO_S 0 PULSE(0 {vdd} 82n 100p 100p 19.9n 40n 8)
-VSSLEEP SLEEP_S 0 PWL(0 0 382n 0 382.1n {vdd})
-
+VSSLEEP SLEEP_S 0 PWL(0 0 62n 0 62.1n {vdd})
+VSIDLE IDLE_S 0 0
 XHCLK CLK CLK_S VB 0 sg13g2_buf_8
 XHRST RST_N RST_N_S VB 0 sg13g2_buf_1
-XHCE CE CE_S VB 0 sg13g2_buf_1
-XHWE WE WE_S VB 0 sg13g2_buf_1
-XHA0 A0 A0_S VB 0 sg13g2_buf_1
-XHA1 A1 A1_S VB 0 sg13g2_buf_1
-XHA2 A2 A2_S VB 0 sg13g2_buf_1
-XHA3 A3 A3_S VB 0 sg13g2_buf_1
-XHDE DE DE_S VB 0 sg13g2_buf_2               $ eight data inputs each
-XHDO DO DO_S VB 0 sg13g2_buf_2
 XHSLEEP SLEEP SLEEP_S VB 0 sg13g2_buf_1
+XHIDLE IDLE IDLE_S VB 0 sg13g2_buf_2        $ CE, WE, A and D held low
 
 * OUTPUT LOADS
 XL0 QL0 Q0 VB 0 sg13g2_buf_1
@@ -68,8 +54,8 @@ XL15 QL15 Q15 VB 0 sg13g2_buf_1
 XLREADY READYL READY VB 0 sg13g2_buf_1
 
 * REFERENCE COLUMN
-* A column held in standby by bench sources, with the data that column 0 is written. It sits at its
-* operating point for the whole run, and the settled macro must reach the same cell voltage.
+* A column held in standby by bench sources, on supplies of its own. Its operating point is taken
+* after the transient, with the data that column 0 holds at the end.
 XREF
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -78,45 +64,63 @@ XREF
 XLREF REFQL REFQ VB 0 sg13g2_buf_1
 
 * REFERENCE TAPS
-* gmin stepping leaves the reference cells metastable. Taps hold its data (ones in even rows) while
-* the first point converges, then fade over 16 decades in a DC sweep of FADE.
+* gmin stepping leaves the reference cells metastable. The taps hold the data of row k (BITk at
+* 1 V for a one) while the first point converges, then fade over 16 decades in a DC sweep of FADE.
 VFADE FADE 0 0
 BTAPG TAPG 0 V = 1e-2 * pow(10, -v(fade))     $ tap conductance in siemens
-BT0H xref.xc0.q 0 I = v(tapg) * (v(xref.xc0.q) - v(refd))
-BT0L xref.xc0.qb 0 I = v(tapg) * v(xref.xc0.qb)
-BT1H xref.xc1.qb 0 I = v(tapg) * (v(xref.xc1.qb) - v(refd))
-BT1L xref.xc1.q 0 I = v(tapg) * v(xref.xc1.q)
-BT2H xref.xc2.q 0 I = v(tapg) * (v(xref.xc2.q) - v(refd))
-BT2L xref.xc2.qb 0 I = v(tapg) * v(xref.xc2.qb)
-BT3H xref.xc3.qb 0 I = v(tapg) * (v(xref.xc3.qb) - v(refd))
-BT3L xref.xc3.q 0 I = v(tapg) * v(xref.xc3.q)
-BT4H xref.xc4.q 0 I = v(tapg) * (v(xref.xc4.q) - v(refd))
-BT4L xref.xc4.qb 0 I = v(tapg) * v(xref.xc4.qb)
-BT5H xref.xc5.qb 0 I = v(tapg) * (v(xref.xc5.qb) - v(refd))
-BT5L xref.xc5.q 0 I = v(tapg) * v(xref.xc5.q)
-BT6H xref.xc6.q 0 I = v(tapg) * (v(xref.xc6.q) - v(refd))
-BT6L xref.xc6.qb 0 I = v(tapg) * v(xref.xc6.qb)
-BT7H xref.xc7.qb 0 I = v(tapg) * (v(xref.xc7.qb) - v(refd))
-BT7L xref.xc7.q 0 I = v(tapg) * v(xref.xc7.q)
-BT8H xref.xc8.q 0 I = v(tapg) * (v(xref.xc8.q) - v(refd))
-BT8L xref.xc8.qb 0 I = v(tapg) * v(xref.xc8.qb)
-BT9H xref.xc9.qb 0 I = v(tapg) * (v(xref.xc9.qb) - v(refd))
-BT9L xref.xc9.q 0 I = v(tapg) * v(xref.xc9.q)
-BT10H xref.xc10.q 0 I = v(tapg) * (v(xref.xc10.q) - v(refd))
-BT10L xref.xc10.qb 0 I = v(tapg) * v(xref.xc10.qb)
-BT11H xref.xc11.qb 0 I = v(tapg) * (v(xref.xc11.qb) - v(refd))
-BT11L xref.xc11.q 0 I = v(tapg) * v(xref.xc11.q)
-BT12H xref.xc12.q 0 I = v(tapg) * (v(xref.xc12.q) - v(refd))
-BT12L xref.xc12.qb 0 I = v(tapg) * v(xref.xc12.qb)
-BT13H xref.xc13.qb 0 I = v(tapg) * (v(xref.xc13.qb) - v(refd))
-BT13L xref.xc13.q 0 I = v(tapg) * v(xref.xc13.q)
-BT14H xref.xc14.q 0 I = v(tapg) * (v(xref.xc14.q) - v(refd))
-BT14L xref.xc14.qb 0 I = v(tapg) * v(xref.xc14.qb)
-BT15H xref.xc15.qb 0 I = v(tapg) * (v(xref.xc15.qb) - v(refd))
-BT15L xref.xc15.q 0 I = v(tapg) * v(xref.xc15.q)
+VBIT0 BIT0 0 0
+VBIT1 BIT1 0 0
+VBIT2 BIT2 0 0
+VBIT3 BIT3 0 0
+VBIT4 BIT4 0 0
+VBIT5 BIT5 0 0
+VBIT6 BIT6 0 0
+VBIT7 BIT7 0 0
+VBIT8 BIT8 0 0
+VBIT9 BIT9 0 0
+VBIT10 BIT10 0 0
+VBIT11 BIT11 0 0
+VBIT12 BIT12 0 0
+VBIT13 BIT13 0 0
+VBIT14 BIT14 0 0
+VBIT15 BIT15 0 0
+BT0Q xref.xc0.q 0 I = v(tapg) * (v(xref.xc0.q) - v(refd) * v(bit0))
+BT0B xref.xc0.qb 0 I = v(tapg) * (v(xref.xc0.qb) - v(refd) * (1 - v(bit0)))
+BT1Q xref.xc1.q 0 I = v(tapg) * (v(xref.xc1.q) - v(refd) * v(bit1))
+BT1B xref.xc1.qb 0 I = v(tapg) * (v(xref.xc1.qb) - v(refd) * (1 - v(bit1)))
+BT2Q xref.xc2.q 0 I = v(tapg) * (v(xref.xc2.q) - v(refd) * v(bit2))
+BT2B xref.xc2.qb 0 I = v(tapg) * (v(xref.xc2.qb) - v(refd) * (1 - v(bit2)))
+BT3Q xref.xc3.q 0 I = v(tapg) * (v(xref.xc3.q) - v(refd) * v(bit3))
+BT3B xref.xc3.qb 0 I = v(tapg) * (v(xref.xc3.qb) - v(refd) * (1 - v(bit3)))
+BT4Q xref.xc4.q 0 I = v(tapg) * (v(xref.xc4.q) - v(refd) * v(bit4))
+BT4B xref.xc4.qb 0 I = v(tapg) * (v(xref.xc4.qb) - v(refd) * (1 - v(bit4)))
+BT5Q xref.xc5.q 0 I = v(tapg) * (v(xref.xc5.q) - v(refd) * v(bit5))
+BT5B xref.xc5.qb 0 I = v(tapg) * (v(xref.xc5.qb) - v(refd) * (1 - v(bit5)))
+BT6Q xref.xc6.q 0 I = v(tapg) * (v(xref.xc6.q) - v(refd) * v(bit6))
+BT6B xref.xc6.qb 0 I = v(tapg) * (v(xref.xc6.qb) - v(refd) * (1 - v(bit6)))
+BT7Q xref.xc7.q 0 I = v(tapg) * (v(xref.xc7.q) - v(refd) * v(bit7))
+BT7B xref.xc7.qb 0 I = v(tapg) * (v(xref.xc7.qb) - v(refd) * (1 - v(bit7)))
+BT8Q xref.xc8.q 0 I = v(tapg) * (v(xref.xc8.q) - v(refd) * v(bit8))
+BT8B xref.xc8.qb 0 I = v(tapg) * (v(xref.xc8.qb) - v(refd) * (1 - v(bit8)))
+BT9Q xref.xc9.q 0 I = v(tapg) * (v(xref.xc9.q) - v(refd) * v(bit9))
+BT9B xref.xc9.qb 0 I = v(tapg) * (v(xref.xc9.qb) - v(refd) * (1 - v(bit9)))
+BT10Q xref.xc10.q 0 I = v(tapg) * (v(xref.xc10.q) - v(refd) * v(bit10))
+BT10B xref.xc10.qb 0 I = v(tapg) * (v(xref.xc10.qb) - v(refd) * (1 - v(bit10)))
+BT11Q xref.xc11.q 0 I = v(tapg) * (v(xref.xc11.q) - v(refd) * v(bit11))
+BT11B xref.xc11.qb 0 I = v(tapg) * (v(xref.xc11.qb) - v(refd) * (1 - v(bit11)))
+BT12Q xref.xc12.q 0 I = v(tapg) * (v(xref.xc12.q) - v(refd) * v(bit12))
+BT12B xref.xc12.qb 0 I = v(tapg) * (v(xref.xc12.qb) - v(refd) * (1 - v(bit12)))
+BT13Q xref.xc13.q 0 I = v(tapg) * (v(xref.xc13.q) - v(refd) * v(bit13))
+BT13B xref.xc13.qb 0 I = v(tapg) * (v(xref.xc13.qb) - v(refd) * (1 - v(bit13)))
+BT14Q xref.xc14.q 0 I = v(tapg) * (v(xref.xc14.q) - v(refd) * v(bit14))
+BT14B xref.xc14.qb 0 I = v(tapg) * (v(xref.xc14.qb) - v(refd) * (1 - v(bit14)))
+BT15Q xref.xc15.q 0 I = v(tapg) * (v(xref.xc15.q) - v(refd) * v(bit15))
+BT15B xref.xc15.qb 0 I = v(tapg) * (v(xref.xc15.qb) - v(refd) * (1 - v(bit15)))
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(xdut.xcol0.vddc) v(xdut.xcol0.vssc) v(xref.vddc) v(xref.vssc) i(vvdda) i(vvdd)
 + v(xdut.xcol0.xc0.q) v(xdut.xcol0.xc0.qb) v(xdut.xcol0.xc1.q) v(xdut.xcol0.xc1.qb)
 + v(xdut.xcol0.xc2.q) v(xdut.xcol0.xc2.qb) v(xdut.xcol0.xc3.q) v(xdut.xcol0.xc3.qb)
@@ -135,33 +139,38 @@ save v(xdut.xcol0.vddc) v(xdut.xcol0.vssc) v(xref.vddc) v(xref.vssc) i(vvdda) i(
 + v(xref.xc12.q) v(xref.xc12.qb) v(xref.xc13.q) v(xref.xc13.qb)
 + v(xref.xc14.q) v(xref.xc14.qb) v(xref.xc15.q) v(xref.xc15.qb)
 
-* REFERENCE OPERATING POINT
-set wr_singlescale
-set wr_vecnames
-dc vfade 0 16 0.5
-let point = length(v(xref.vddc)) - 1
-let vddc = v(xref.vddc)
-let vssc = v(xref.vssc)
-wrdata reference.txt vddc vssc
-shell rm -f cells.txt
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let q = v(xref.xc{$row}.q)[point]
-  let qb = v(xref.xc{$row}.qb)[point]
-  echo "reference $row $&q $&qb" >> cells.txt
-end
-
-* WRITES, SLEEP ENTRY AND SETTLING
-tran 50p 15m 0 1u
+* SLEEP ENTRY AND SETTLING
+tran 50p 15m 0 10u
 let vddc = v(xdut.xcol0.vddc)
 let vssc = v(xdut.xcol0.vssc)
 let vdda_current = i(vvdda)
 let vdd_current = i(vvdd)
 wrdata standby.txt vddc vssc vdda_current vdd_current
+
+* COLUMN 0 DATA WHEN CLK STOPS AND AT THE END
+let stop = length(time) * mean(time lt 121n)
 let last = length(time) - 1
+shell rm -f cells.txt
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let q = v(xdut.xcol0.xc{$row}.q)[stop]
+  let qb = v(xdut.xcol0.xc{$row}.qb)[stop]
+  echo "start $row $&q $&qb" >> cells.txt
   let q = v(xdut.xcol0.xc{$row}.q)[last]
   let qb = v(xdut.xcol0.xc{$row}.qb)[last]
-  echo "column0 $row $&q $&qb" >> cells.txt
+  echo "end $row $&q $&qb" >> cells.txt
+  alter vbit{$row} dc = q gt qb
+end
+
+* REFERENCE OPERATING POINT
+dc vfade 0 16 0.5
+let point = length(v(xref.vddc)) - 1
+let vddc = v(xref.vddc)
+let vssc = v(xref.vssc)
+wrdata reference.txt vddc vssc
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let q = v(xref.xc{$row}.q)[point]
+  let qb = v(xref.xc{$row}.qb)[point]
+  echo "reference $row $&q $&qb" >> cells.txt
 end
 .endc
 .end

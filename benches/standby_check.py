@@ -6,7 +6,7 @@ import numpy as np
 
 BITS = 256
 ROWS = 16
-COLUMNS = ("reference", "column0")
+STATES = ("start", "end", "reference")
 TENTH = 0.1
 MIN_WINDOW_POINTS = 10
 
@@ -59,24 +59,24 @@ def read_table(path, scale, names):
 
 
 def read_cells(path):
-    """{column: {row: (q, qb)}} from lines 'COLUMN ROW Q QB'."""
-    cells = {column: {} for column in COLUMNS}
+    """{state: {row: bit}} from lines 'STATE ROW Q QB', where a bit is one when Q is above QB."""
+    cells = {state: {} for state in STATES}
     for number, line in numbered_lines(path):
         fields = line.split()
         try:
-            column, row, q, qb = fields[0], int(fields[1]), float(fields[2]), float(fields[3])
+            state, row, q, qb = fields[0], int(fields[1]), float(fields[2]), float(fields[3])
         except (IndexError, ValueError):
-            raise DataError(f"{path} line {number}: expected COLUMN ROW Q QB, read {line.strip()!r}") from None
-        if len(fields) != 4 or column not in cells or not 0 <= row < ROWS or not (math.isfinite(q) and math.isfinite(qb)):
-            raise DataError(f"{path} line {number}: expected COLUMN ROW Q QB, read {line.strip()!r}")
-        if row in cells[column]:
-            raise DataError(f"{path} line {number}: {column} row {row} is given twice")
-        cells[column][row] = (q, qb)
+            raise DataError(f"{path} line {number}: expected STATE ROW Q QB, read {line.strip()!r}") from None
+        if len(fields) != 4 or state not in cells or not 0 <= row < ROWS or not (math.isfinite(q) and math.isfinite(qb)):
+            raise DataError(f"{path} line {number}: expected STATE ROW Q QB, read {line.strip()!r}")
+        if row in cells[state]:
+            raise DataError(f"{path} line {number}: {state} row {row} is given twice")
+        cells[state][row] = int(q > qb)
 
-    for column, rows in cells.items():
+    for state, rows in cells.items():
         if len(rows) != ROWS:
             absent = min(set(range(ROWS)) - set(rows))
-            raise DataError(f"{path} has no {column} row {absent}")
+            raise DataError(f"{path} has no {state} row {absent}")
     return cells
 
 
@@ -100,9 +100,8 @@ def average(time, signal):
     return np.sum((signal[1:] + signal[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0])
 
 
-def checker_errors(rows):
-    """Bits that differ from the checkerboard, which holds ones (Q above QB) in even rows."""
-    return sum((q > qb) != (row % 2 == 0) for row, (q, qb) in rows.items())
+def differences(first, second):
+    return sum(first[row] != second[row] for row in range(ROWS))
 
 
 def figures(standby, reference, cells):
@@ -112,9 +111,9 @@ def figures(standby, reference, cells):
     cell = vddc - vssc
     reference_cell = reference["vddc"][-1] - reference["vssc"][-1]
 
-    # A reference that lost its data is no reference, so its comparison is printed as nan.
-    reference_errors = checker_errors(cells["reference"])
-    settle = abs(cell[-1] - reference_cell) * 1e3 if reference_errors == 0 else math.nan
+    # A reference that holds other data than column 0 is no reference, so its comparison is nan.
+    same = differences(cells["reference"], cells["end"]) == 0
+    settle = abs(cell[-1] - reference_cell) * 1e3 if same else math.nan
 
     return {
         "leak_pa_per_bit": -average(window, vdda) * 1e12 / BITS,
@@ -123,7 +122,7 @@ def figures(standby, reference, cells):
         "vssc": vssc[-1],
         "settle_error_mv": settle,
         "drift_mv": (cell.max() - cell.min()) * 1e3,
-        "data_errors": reference_errors + checker_errors(cells["column0"]),
+        "data_errors": differences(cells["start"], cells["end"]),
     }
 
 
@@ -151,7 +150,7 @@ def main(arguments):
         return 1
 
     if math.isnan(values["settle_error_mv"]):
-        print("standby_check: the reference column does not hold the checkerboard", file=sys.stderr)
+        print("standby_check: the reference column does not hold the data of column 0", file=sys.stderr)
     print(f"leak_pa_per_bit = {values['leak_pa_per_bit']:.4g}")
     print(f"periphery_pa_per_bit = {values['periphery_pa_per_bit']:.4g}")
     print(f"vddc = {values['vddc']:.5f}")

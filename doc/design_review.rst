@@ -126,3 +126,20 @@ Second review
      - Not built yet. A recorded make target for the write margin over 100 samples at sf_cold is on the
        pending list.
      - signoff/pending (write_margin).
+
+Departures from the plan
+------------------------
+
+These changed the plan's block ports. Each was checked against the cases above.
+
+- row_decoder has an enable input (EN, driven by ROWEN from access_timing) and access_timing a ROWEN
+  output. WLB follows the selected row, so without the enable a row read over and over would keep NI off
+  for many cycles, and a stored zero would float the whole time (the DR8 drift, but over several cycles).
+  ROWEN opens with the access window and closes after precharge has started, so WLB rises once every
+  access, after WL and precharge in the order of DR1.
+- wl_driver takes WLB from SEL alone. WLB falls when the row is selected, before WLE opens the wordline,
+  and rises when ROWEN closes. It is high in standby because GO, and so ROWEN, is low.
+- precharge_write has a VDDA port, so its PMOS n-wells sit on VDDA like every other n-well of the column.
+- The release order of DR1 is timed from a replica row (the same NAND, driver, wire and gate load as a
+  row), not from the enable itself. A first cut timed from the enable released precharge while a loaded
+  wordline was still high and lost a written zero (doc/failures.rst).

@@ -26,3 +26,34 @@ The whole-macro operating point left every cell at Q = QB = 0.5 V and drew 470 u
 time point. The nodesets on the storage nodes were lost when the solver fell back to gmin stepping. The
 benches now hold the storage nodes and the sense amplifier output latches with ``.ic`` during the first
 operating point, which survives the stepping, and release them at the start of the transient.
+
+Precharge met a written zero
+----------------------------
+
+The first access_timing released the write drivers and started precharge a fixed number of gates after
+the wordline enable fell. The enable is lightly loaded, the wordline is not, so at tt precharge started
+while WL and WWL were still at 0.7 V and lifted a written zero into a one (the DR1 case). The release
+chain now starts from a replica row driven like a real row, and the read bench prints the time from WWL
+falling to PRE_N falling (``wwl_to_precharge_ns``), which must stay positive.
+
+Reference and sense enable ahead of the row
+-------------------------------------------
+
+RREF and the replica wordline were driven from the enable before its buffer, so the reference stack and
+the replica bitline started about 0.2 ns before the row. The read of a one then saw BL fall as fast as
+BLB and the split was near zero. Both are now driven from the buffered WLE through the same gate as a row.
+
+Sense amplifier kickback
+------------------------
+
+The first sense amplifier had a 2.5 um by 1 um input pair, whose gate capacitance exceeds that of a
+16-cell bitline. When SAE fired, kickback pulled both bitlines down by about 0.3 V, the input pair went
+into weak inversion and the latch stalled half way, so a stored one read as a zero. The input pair is now
+1.5 um by 0.4 um, the replica bitline fires SAE earlier (eight replica read paths), and every read at the
+five corners returns the right value in the read bench.
+
+Loose tolerance hid the timing order
+------------------------------------
+
+A debug run with reltol=1e-2 stepped over a whole eight-stage delay chain in one time point, so the order
+of WL, WEN and PRE_N could not be read from it. The benches use the default tolerances.

@@ -12,7 +12,8 @@ SCRIPT = ROOT / "benches" / "standby_check.py"
 
 END = 15e-3  # s
 TENTH = END / 10
-CHECKER = {row: (0.9, 0.25) if row % 2 == 0 else (0.25, 0.9) for row in range(16)}
+ONE, ZERO = (0.9, 0.25), (0.25, 0.9)  # V, Q and QB in standby
+DATA = {row: ONE if row in (0, 3, 4, 9, 10, 15) else ZERO for row in range(16)}
 
 
 # HELPERS
@@ -40,7 +41,7 @@ def table(names, columns):
 
 
 def write_run(folder, time=None, vddc=0.9, vssc=0.25, vdda=-25.6e-9, vdd=-5.12e-9,
-              reference=(0.91, 0.25), column0=None, reference_cells=None):
+              reference=(0.91, 0.25), start=None, end=None, reference_cells=None):
     time = np.linspace(0, END, 3001) if time is None else np.asarray(time)
     level = lambda value: value(time) if callable(value) else np.full_like(time, value)
     (folder / "standby.txt").write_text(table(
@@ -51,15 +52,16 @@ def write_run(folder, time=None, vddc=0.9, vssc=0.25, vdda=-25.6e-9, vdd=-5.12e-
         ["v-sweep", "vddc", "vssc"],
         [sweep, np.linspace(1.2, reference[0], sweep.size), np.linspace(0.0, reference[1], sweep.size)]))
     lines = []
-    for column, rows in (("reference", reference_cells or CHECKER), ("column0", column0 or CHECKER)):
-        lines += [f"{column} {row} {q:g} {qb:g}" for row, (q, qb) in rows.items()]
+    for state, rows in (("start", start or DATA), ("end", end or DATA), ("reference", reference_cells or DATA)):
+        lines += [f"{state} {row} {q:g} {qb:g}" for row, (q, qb) in rows.items()]
     (folder / "cells.txt").write_text("\n".join(lines) + "\n")
     return folder
 
 
-def flipped(row):
-    cells = dict(CHECKER)
-    cells[row] = cells[row][::-1]
+def flipped(*rows):
+    cells = dict(DATA)
+    for row in rows:
+        cells[row] = cells[row][::-1]
     return cells
 
 
@@ -145,33 +147,45 @@ def test_drift_is_peak_to_peak(tmp_path):
 
 # DATA
 
-@pytest.mark.parametrize("row", [0, 7])
-def test_column_bit_lost(tmp_path, row):
-    values = figures(run(write_run(tmp_path, column0=flipped(row))))
-    assert values["data_errors"] == 1
+@pytest.mark.parametrize("rows", [(0,), (7,), (2, 3, 11)])
+def test_bits_lost_in_standby(tmp_path, rows):
+    values = figures(run(write_run(tmp_path, start=flipped(*rows), end=DATA)))
+    assert values["data_errors"] == len(rows)
     assert values["settle_error_mv"] == pytest.approx(10, abs=1e-3)
 
 
-def test_inverse_pattern_counts_every_bit(tmp_path):
-    inverse = {row: (qb, q) for row, (q, qb) in CHECKER.items()}
-    values = figures(run(write_run(tmp_path, column0=inverse)))
+def test_bits_lost_in_either_direction(tmp_path):
+    # a one that falls and a zero that rises count alike
+    values = figures(run(write_run(tmp_path, start=DATA, end=flipped(0, 1), reference_cells=flipped(0, 1))))
+    assert values["data_errors"] == 2
+
+
+def test_every_bit_lost(tmp_path):
+    inverse = {row: (qb, q) for row, (q, qb) in DATA.items()}
+    values = figures(run(write_run(tmp_path, start=inverse)))
     assert values["data_errors"] == 16
 
 
 @pytest.mark.parametrize("row", [2, 13])
-def test_reference_bit_lost(tmp_path, row):
+def test_reference_with_other_data(tmp_path, row):
     result = run(write_run(tmp_path, reference_cells=flipped(row)))
     values = figures(result)
-    assert values["data_errors"] == 1
+    assert values["data_errors"] == 0
     assert math.isnan(values["settle_error_mv"])
-    assert "reference column does not hold the checkerboard" in result.stderr
+    assert "reference column does not hold the data of column 0" in result.stderr
+
+
+def test_reference_follows_the_end_state(tmp_path):
+    values = figures(run(write_run(tmp_path, end=flipped(5), reference_cells=flipped(5))))
+    assert values["data_errors"] == 1
+    assert values["settle_error_mv"] == pytest.approx(10, abs=1e-3)
 
 
 def test_rows_in_any_order(tmp_path):
-    write_run(tmp_path)
+    write_run(tmp_path, start=flipped(4))
     lines = (tmp_path / "cells.txt").read_text().splitlines()
     (tmp_path / "cells.txt").write_text("\n".join(reversed(lines)) + "\n")
-    assert figures(run(tmp_path))["data_errors"] == 0
+    assert figures(run(tmp_path))["data_errors"] == 1
 
 
 # BAD INPUT
@@ -244,11 +258,12 @@ def test_run_too_short_for_a_window(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("column0 3 0.9", "line 20: expected COLUMN ROW Q QB"),
-    ("column1 3 0.9 0.25", "line 20: expected COLUMN ROW Q QB"),
-    ("column0 16 0.9 0.25", "line 20: expected COLUMN ROW Q QB"),
-    ("column0 three 0.9 0.25", "line 20: expected COLUMN ROW Q QB"),
-    ("column0 3 nan 0.25", "line 20: expected COLUMN ROW Q QB"),
+    ("end 3 0.9", "line 20: expected STATE ROW Q QB"),
+    ("middle 3 0.9 0.25", "line 20: expected STATE ROW Q QB"),
+    ("end 16 0.9 0.25", "line 20: expected STATE ROW Q QB"),
+    ("end three 0.9 0.25", "line 20: expected STATE ROW Q QB"),
+    ("end 3 nan 0.25", "line 20: expected STATE ROW Q QB"),
+    ("end 3 0.9 0.25 0.1", "line 20: expected STATE ROW Q QB"),
 ])
 def test_garbled_cell_line(tmp_path, text, message):
     path = write_run(tmp_path) / "cells.txt"
@@ -260,9 +275,9 @@ def test_garbled_cell_line(tmp_path, text, message):
 
 def test_missing_cell_row(tmp_path):
     path = write_run(tmp_path) / "cells.txt"
-    lines = [line for line in path.read_text().splitlines() if line != "column0 5 0.25 0.9"]
+    lines = [line for line in path.read_text().splitlines() if line != "reference 5 0.25 0.9"]
     path.write_text("\n".join(lines) + "\n")
-    refused(run(tmp_path), "has no column0 row 5")
+    refused(run(tmp_path), "has no reference row 5")
 
 
 def test_repeated_cell_row(tmp_path):
@@ -270,4 +285,4 @@ def test_repeated_cell_row(tmp_path):
     lines = path.read_text().splitlines()
     lines[20] = lines[19]
     path.write_text("\n".join(lines) + "\n")
-    refused(run(tmp_path), "line 21: column0 row 3 is given twice")
+    refused(run(tmp_path), "line 21: end row 3 is given twice")
