@@ -41,7 +41,33 @@ drawn or extracted yet, and no figure comes from the model, which is not built y
 figure is named beside it. Rows that are not met, and every part not built yet, are listed in
 signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Corner | Run |
+|---|---|---|---|---|
+| pattern_typical: checkerboard, unique words, sleep, wake and inverse, 1024 bits at 50 MHz | 0 bits | 0 | tt | pattern bench, `signoff sim`, schematic |
+| pattern: the same at every corner | 0 bits | 0 at each of the five corners | all | pattern deck run directly at ss_cold, ff_hot, sf_cold, fs_hot, schematic |
+| wake: clock edge that ends sleep to first correct read output | 40 ns | 30 ns (see the note below) | ss_cold | pattern bench, schematic |
+| read_access: clock edge to valid Q, whole macro | 5 ns | 3.19 ns | ss_cold | read bench, `signoff sim` at all five corners, schematic (tt 1.73 ns, ff_hot 1.30 ns) |
+| write_release_order: WWL falls before precharge starts | above 0 ns | 0.50 ns | ff_hot | read bench, `signoff sim` at all five corners, schematic |
+| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | 183.9 mV | sf_cold | sense bench, `signoff sim`, schematic |
+| sense_margin_zero | 30 mV | 184.6 mV | sf_cold | sense bench, schematic |
+| hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | 172.2 mV | ss_cold | hold bench, `signoff sim`, schematic |
+| active_power: alternating writes and reads at 50 MHz | 200 uW | 140.4 uW (VDD 113.6, VDDA 26.7) | tt | power bench, schematic |
+| standby_leakage: array, switches and bitlines | 300 pA/bit | 193.2 pA/bit | ff_hot | standby bench, schematic |
+| standby_leakage_stretch | 150 pA/bit | not met, same figure | ff_hot | standby bench, schematic |
+| standby_start: settled transient against the operating point | 20 mV | 0.002 mV | ff_hot | standby bench, schematic |
+| model_agreement | 20 % | not built | | |
+| sequencer rows (bench, reset, routing, slack) | | not built | | |
+
+The standby bench also prints the periphery leakage on VDD, which is reported and not bound:
+3.2 pA/bit of array leakage against 100 pA/bit of periphery at tt, and 193 against 5925 pA/bit at ff_hot
+(standby bench, schematic, column 0 holding its power-up data). The settled standby rails of one column, from the hold bench with nominal devices, are in
+doc/switch_study.rst.
+
+Note on the wake figure. Every 15 ms pattern run printed exactly 30 ns at all five corners, which is the
+clock edge itself, while a run of the same deck with a 10 us sleep printed 31.9 ns at tt, as expected from
+a 1.7 ns access. The read data after wake are correct in every run. We suspect the crossing time is
+quantised after the long sleep, and the figure stays listed in signoff/pending until it is measured
+another way.
 
 ## Commands
 
