@@ -41,6 +41,10 @@ upper bound for an idle core. Schematic netlists, ``signoff sim`` or the same de
      - 45 to 55 s
      - two reads and 18 bisection runs of one column with the timing path
 
+CI on a clean clone (8 cores, ``make test``) took about 55 minutes: pytest 27 s, and 2986 s for the
+spec check, in which the five pattern corners ran side by side with transient times of 2431 s (fs_hot) to
+2805 s (ss_cold).
+
 The pattern bench is over its budget of 15 minutes of one core by about three and a half times. Device
 evaluation takes 95 % of the time: the macro holds about 4,300 PSP transistors (cells 1,792, sram_ctrl
 about 700 in kit cells, periphery and the standby reference column the rest), each Newton iteration costs

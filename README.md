@@ -38,13 +38,14 @@ rails. The design notes are in doc/: the switch study (doc/switch_study.rst), th
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads). Nothing is
 drawn or extracted yet, and no figure comes from the model, which is not built yet. The run that made each
-figure is named beside it. Rows that are not met, and every part not built yet, are listed in
+figure is named beside it. The CI run of `make test` on a clean clone of this commit's parent gave the same
+figure for every row (spec/table.md of that run), and ended SIGNOFF OPEN. Rows that are not met, and every part not built yet, are listed in
 signoff/pending.
 
 | Row | Limit | Worst figure | Corner | Run |
 |---|---|---|---|---|
-| pattern_typical: checkerboard, unique words, sleep, wake and inverse, 1024 bits at 50 MHz | 0 bits | 0 | tt | pattern bench, `signoff sim`, schematic |
-| pattern: the same at every corner | 0 bits | 0 at each of the five corners | all | pattern deck run directly at ss_cold, ff_hot, sf_cold, fs_hot, schematic |
+| pattern_typical: checkerboard, unique words, sleep, wake and inverse, 1024 bits at 50 MHz | 0 bits | 0 | tt | pattern bench, CI `signoff run` on a clean clone, schematic |
+| pattern: the same at every corner | 0 bits | 0 at each of the five corners | all | pattern bench, CI `signoff run` on a clean clone, schematic |
 | wake: clock edge that ends sleep to first correct read output | 40 ns | 30 ns (see the note below) | ss_cold | pattern bench, schematic |
 | read_access: clock edge to valid Q, whole macro | 5 ns | 3.19 ns | ss_cold | read bench, `signoff sim` at all five corners, schematic (tt 1.73 ns, ff_hot 1.30 ns) |
 | write_release_order: WWL falls before precharge starts | above 0 ns | 0.50 ns | ff_hot | read bench, `signoff sim` at all five corners, schematic |
@@ -58,10 +59,10 @@ signoff/pending.
 | model_agreement | 20 % | not built | | |
 | sequencer rows (bench, reset, routing, slack) | | not built | | |
 
-The standby bench also prints the periphery leakage on VDD, which is reported and not bound:
-3.2 pA/bit of array leakage against 100 pA/bit of periphery at tt, and 193 against 5925 pA/bit at ff_hot
-(standby bench, schematic, column 0 holding its power-up data). The settled standby rails of one column, from the hold bench with nominal devices, are in
-doc/switch_study.rst.
+The standby bench also prints the periphery leakage on VDD, which is reported and not bound. It is
+100 pA/bit at tt against 3.2 pA/bit for the array, and 5925 pA/bit at ff_hot against 193 pA/bit (standby
+bench, schematic, column 0 holding its power-up data). The settled standby rails of one column, from the
+hold bench with nominal devices, are in doc/switch_study.rst.
 
 Note on the wake figure. Every 15 ms pattern run printed exactly 30 ns at all five corners, which is the
 clock edge itself, while a run of the same deck with a 10 us sleep printed 31.9 ns at tt, as expected from
