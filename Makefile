@@ -33,4 +33,4 @@ test: pytest signoff
 
 study:
 	mkdir -p runs
-	$(PYTHON) tools/switch_study.py --jobs 4 --out runs/switch_study.csv
+	$(PYTHON) tools/switch_study.py --jobs 4 --weak-p 0.3,0.4 0.15,1 --main-n 1.5,0.13 1,0.13 --out runs/switch_study.csv

@@ -57,3 +57,17 @@ Loose tolerance hid the timing order
 
 A debug run with reltol=1e-2 stepped over a whole eight-stage delay chain in one time point, so the order
 of WL, WEN and PRE_N could not be read from it. The benches use the default tolerances.
+
+Worst-of in ngspice control lines
+---------------------------------
+
+The first read and pattern decks took the worst access and wake times with ``a > b ? a : b`` in a
+``let``. ngspice's control language has no such operator, the line failed on every bit and the access
+figure was lost. The decks now take the larger of two values as ``(a + b + abs(a - b)) / 2``.
+
+Whole-macro power-up in the standby bench
+-----------------------------------------
+
+The standby deck stopped with "Timestep too small" at the sleep flip-flop outputs during power-up, and an
+operating point at full supply left cells and latches metastable. It now ramps the supplies from 0 V and
+runs at reltol=1e-4.
