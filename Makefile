@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/logic.mk
 
-.PHONY: all generated sim test pytest signoff study
+.PHONY: all generated sim test pytest signoff study write-margin periphery-standby
 all: logic generated
 
 # GENERATED NETLISTS AND DECKS
@@ -34,3 +34,12 @@ test: pytest signoff
 study:
 	mkdir -p runs
 	$(PYTHON) tools/switch_study.py --jobs 4 --weak-p 0.3,0.4 0.15,1 --main-n 1.5,0.13 1,0.13 --out runs/switch_study.csv
+
+write-margin: all
+	mkdir -p runs
+	$(SIGNOFF) sim signoff/pirstandbyram.toml write_margin --corner sf_cold --samples 100 -j 2 --out build/sim/write_margin \
+		| tee runs/write_margin.txt
+
+periphery-standby: all
+	mkdir -p runs
+	$(PYTHON) tools/periphery_standby.py --corners tt ff_hot > runs/periphery_standby.csv

@@ -7,53 +7,56 @@ Hold SNM of one cell at the standby rails of its own column
 * SUPPLIES
 VVDD VDD 0 {vdd}
 VVDDA VDDA 0 {vdd}
+VWLB WLB 0 {vdd}                                $ NI gates, apart so their current is counted
 
 * COLUMN IN STANDBY
 XCOL
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB
 + 0 0 0 0 0 VDD 0 Q VDD VDDA 0 column
 
 * DATA TAPS
 * Every tap reaches a node inside the column by its flattened name, which keeps the cell under test on
 * its own devices and mismatch draw. gmin stepping can leave cells metastable, so these taps hold the
 * data (ones in odd rows) while the first point converges and then fade over 16 decades in a DC
-* sweep of FADE. Its last point is the standby operating point.
+* sweep of FADE. Its last point is the standby operating point. The taps pull to the column's own
+* VDDC and VSSC, because taps to VDD and 0 put a column with all zeros at ff_hot on its metastable
+* solution.
 VFADE FADE 0 0
 BTAPG TAPG 0 V = 1e-2 * pow(10, -v(fade))     $ tap conductance in siemens
-BT0H xcol.xc0.qb 0 I = v(tapg) * (v(xcol.xc0.qb) - v(vdd))
-BT0L xcol.xc0.q 0 I = v(tapg) * v(xcol.xc0.q)
-BT1H xcol.xc1.q 0 I = v(tapg) * (v(xcol.xc1.q) - v(vdd))
-BT1L xcol.xc1.qb 0 I = v(tapg) * v(xcol.xc1.qb)
-BT2H xcol.xc2.qb 0 I = v(tapg) * (v(xcol.xc2.qb) - v(vdd))
-BT2L xcol.xc2.q 0 I = v(tapg) * v(xcol.xc2.q)
-BT3H xcol.xc3.q 0 I = v(tapg) * (v(xcol.xc3.q) - v(vdd))
-BT3L xcol.xc3.qb 0 I = v(tapg) * v(xcol.xc3.qb)
-BT4H xcol.xc4.qb 0 I = v(tapg) * (v(xcol.xc4.qb) - v(vdd))
-BT4L xcol.xc4.q 0 I = v(tapg) * v(xcol.xc4.q)
-BT5H xcol.xc5.q 0 I = v(tapg) * (v(xcol.xc5.q) - v(vdd))
-BT5L xcol.xc5.qb 0 I = v(tapg) * v(xcol.xc5.qb)
-BT6H xcol.xc6.qb 0 I = v(tapg) * (v(xcol.xc6.qb) - v(vdd))
-BT6L xcol.xc6.q 0 I = v(tapg) * v(xcol.xc6.q)
-BT7H xcol.xc7.q 0 I = v(tapg) * (v(xcol.xc7.q) - v(vdd))
-BT7L xcol.xc7.qb 0 I = v(tapg) * v(xcol.xc7.qb)
-BT8H xcol.xc8.qb 0 I = v(tapg) * (v(xcol.xc8.qb) - v(vdd))
-BT8L xcol.xc8.q 0 I = v(tapg) * v(xcol.xc8.q)
-BT9H xcol.xc9.q 0 I = v(tapg) * (v(xcol.xc9.q) - v(vdd))
-BT9L xcol.xc9.qb 0 I = v(tapg) * v(xcol.xc9.qb)
-BT10H xcol.xc10.qb 0 I = v(tapg) * (v(xcol.xc10.qb) - v(vdd))
-BT10L xcol.xc10.q 0 I = v(tapg) * v(xcol.xc10.q)
-BT11H xcol.xc11.q 0 I = v(tapg) * (v(xcol.xc11.q) - v(vdd))
-BT11L xcol.xc11.qb 0 I = v(tapg) * v(xcol.xc11.qb)
-BT12H xcol.xc12.qb 0 I = v(tapg) * (v(xcol.xc12.qb) - v(vdd))
-BT12L xcol.xc12.q 0 I = v(tapg) * v(xcol.xc12.q)
-BT13H xcol.xc13.q 0 I = v(tapg) * (v(xcol.xc13.q) - v(vdd))
-BT13L xcol.xc13.qb 0 I = v(tapg) * v(xcol.xc13.qb)
-BT14H xcol.xc14.qb 0 I = v(tapg) * (v(xcol.xc14.qb) - v(vdd))
-BT14L xcol.xc14.q 0 I = v(tapg) * v(xcol.xc14.q)
-BT15H xcol.xc15.q 0 I = v(tapg) * (v(xcol.xc15.q) - v(vdd))
-BT15L xcol.xc15.qb 0 I = v(tapg) * v(xcol.xc15.qb)
+BT0H xcol.xc0.qb 0 I = v(tapg) * (v(xcol.xc0.qb) - v(xcol.vddc))
+BT0L xcol.xc0.q 0 I = v(tapg) * (v(xcol.xc0.q) - v(xcol.vssc))
+BT1H xcol.xc1.q 0 I = v(tapg) * (v(xcol.xc1.q) - v(xcol.vddc))
+BT1L xcol.xc1.qb 0 I = v(tapg) * (v(xcol.xc1.qb) - v(xcol.vssc))
+BT2H xcol.xc2.qb 0 I = v(tapg) * (v(xcol.xc2.qb) - v(xcol.vddc))
+BT2L xcol.xc2.q 0 I = v(tapg) * (v(xcol.xc2.q) - v(xcol.vssc))
+BT3H xcol.xc3.q 0 I = v(tapg) * (v(xcol.xc3.q) - v(xcol.vddc))
+BT3L xcol.xc3.qb 0 I = v(tapg) * (v(xcol.xc3.qb) - v(xcol.vssc))
+BT4H xcol.xc4.qb 0 I = v(tapg) * (v(xcol.xc4.qb) - v(xcol.vddc))
+BT4L xcol.xc4.q 0 I = v(tapg) * (v(xcol.xc4.q) - v(xcol.vssc))
+BT5H xcol.xc5.q 0 I = v(tapg) * (v(xcol.xc5.q) - v(xcol.vddc))
+BT5L xcol.xc5.qb 0 I = v(tapg) * (v(xcol.xc5.qb) - v(xcol.vssc))
+BT6H xcol.xc6.qb 0 I = v(tapg) * (v(xcol.xc6.qb) - v(xcol.vddc))
+BT6L xcol.xc6.q 0 I = v(tapg) * (v(xcol.xc6.q) - v(xcol.vssc))
+BT7H xcol.xc7.q 0 I = v(tapg) * (v(xcol.xc7.q) - v(xcol.vddc))
+BT7L xcol.xc7.qb 0 I = v(tapg) * (v(xcol.xc7.qb) - v(xcol.vssc))
+BT8H xcol.xc8.qb 0 I = v(tapg) * (v(xcol.xc8.qb) - v(xcol.vddc))
+BT8L xcol.xc8.q 0 I = v(tapg) * (v(xcol.xc8.q) - v(xcol.vssc))
+BT9H xcol.xc9.q 0 I = v(tapg) * (v(xcol.xc9.q) - v(xcol.vddc))
+BT9L xcol.xc9.qb 0 I = v(tapg) * (v(xcol.xc9.qb) - v(xcol.vssc))
+BT10H xcol.xc10.qb 0 I = v(tapg) * (v(xcol.xc10.qb) - v(xcol.vddc))
+BT10L xcol.xc10.q 0 I = v(tapg) * (v(xcol.xc10.q) - v(xcol.vssc))
+BT11H xcol.xc11.q 0 I = v(tapg) * (v(xcol.xc11.q) - v(xcol.vddc))
+BT11L xcol.xc11.qb 0 I = v(tapg) * (v(xcol.xc11.qb) - v(xcol.vssc))
+BT12H xcol.xc12.qb 0 I = v(tapg) * (v(xcol.xc12.qb) - v(xcol.vddc))
+BT12L xcol.xc12.q 0 I = v(tapg) * (v(xcol.xc12.q) - v(xcol.vssc))
+BT13H xcol.xc13.q 0 I = v(tapg) * (v(xcol.xc13.q) - v(xcol.vddc))
+BT13L xcol.xc13.qb 0 I = v(tapg) * (v(xcol.xc13.qb) - v(xcol.vssc))
+BT14H xcol.xc14.qb 0 I = v(tapg) * (v(xcol.xc14.qb) - v(xcol.vddc))
+BT14L xcol.xc14.q 0 I = v(tapg) * (v(xcol.xc14.q) - v(xcol.vssc))
+BT15H xcol.xc15.q 0 I = v(tapg) * (v(xcol.xc15.q) - v(xcol.vddc))
+BT15L xcol.xc15.qb 0 I = v(tapg) * (v(xcol.xc15.qb) - v(xcol.vssc))
 
 * The output latch of the sense amplifier is symmetric and would settle at its metastable point.
 .nodeset v(xcol.xsa.latch)=0 v(xcol.xsa.latch_n)={vdd}
@@ -88,6 +91,21 @@ let rail_span = rail_high - rail_low
 echo "vddc = $&rail_high"
 echo "vssc = $&rail_low"
 echo "cell_v = $&rail_span"
+
+* STANDBY CURRENT OF THE COLUMN, VDDA AND THE NI GATES ON WLB
+let leak = -(i(vvdda)[point] + i(vwlb)[point]) / 16 * 1e12
+let wlb_gate = -i(vwlb)[point] / 16 * 1e12
+echo "leak_pa_per_bit = $&leak"
+echo "wlb_gate_pa_per_bit = $&wlb_gate"
+
+* EVERY CELL AT ITS RAILS
+shell rm -f rails.txt
+echo "rails $&rail_high $&rail_low" >> rails.txt
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let q = v(xcol.xc{$row}.q)[point]
+  let qb = v(xcol.xc{$row}.qb)[point]
+  echo "cell $row $&q $&qb" >> rails.txt
+end
 
 * RAILS HELD, DATA TAPS FADED
 alter vtapc dc = rail_high

@@ -13,6 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "sense_deck.sp"
 COLUMN = ROOT / "cells" / "column.spice"
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+BITLINE_HOLD = "1meg"  # ohm, search runs; the bitline capacitance takes the kickback
 
 READ_STEP = 10e-12  # s
 READ_STOP = 6e-9
@@ -39,6 +41,11 @@ FAILURE = re.compile(r"\berror\b|abort|too small|no such command|undefined|canno
 
 class BenchError(Exception):
     pass
+
+
+def flat_names(text):
+    """Inner nets of the column as the extracted netlist names them (xcol.xc5.q becomes xcol.xc5_q)."""
+    return re.sub(r"\bxcol\.(x\w+)\.(\w+)", r"xcol.\1_\2", text)
 
 
 # WAVEFORMS
@@ -192,7 +199,8 @@ def margins(split_one, split_zero, offset_one, offset_zero):
 # NGSPICE
 
 class Ngspice:
-    def __init__(self, deck, folder, log):
+    def __init__(self, deck, folder, log, probe=str):
+        self.probe = probe  # bench name of a vector to the name it has in the simulated netlist
         self.folder = Path(folder)
         self.log = open(log, "w")
         self.count = 0
@@ -244,8 +252,9 @@ class Ngspice:
         path.unlink(missing_ok=True)
         step, stop = f"{step:.4g}", f"{stop:.4g}"
         self.run(f"tran {step} {stop}")
-        self.run(f"wrdata {name} {' '.join(VECTORS)}")
-        wave = read_wrdata(path)
+        self.run(f"wrdata {name} {' '.join(self.probe(vector) for vector in VECTORS)}")
+        simulated = read_wrdata(path, names=[self.probe(vector) for vector in VECTORS])
+        wave = {vector: simulated[self.probe(vector)] for vector in ("time", *VECTORS)}
         if wave["time"][-1] < float(stop) * (1 - 1e-6):
             raise BenchError(f"the transient for {name} stopped at {wave['time'][-1]:.4g} s")
         return wave
@@ -346,12 +355,26 @@ def settings(environment):
 
 def write_deck(folder, header, netlist):
     deck = TEMPLATE.read_text()
-    loads = load_devices(read_subcircuits(Path(netlist).read_text()))
-    for token, text in (("@HEADER@", header), ("@NETLIST@", netlist), ("@COLUMN@", COLUMN), ("@LOADS@", loads)):
+    cells = read_subcircuits(Path(netlist).read_text())
+
+    # the other columns' gates come from the leaf schematics, which the extracted column no longer lists
+    leaves = {}
+    for _, cell, _ in LOADS:
+        if cell not in cells and cell not in leaves:
+            leaves.update(read_subcircuits((ROOT / "cells" / f"{cell}.spice").read_text()))
+    loads = load_devices({**leaves, **cells})
+
+    # the drawn column comes extracted in the netlist; until then its schematic level is included
+    extracted = "column" in cells
+    column = "" if extracted else f".include {COLUMN}"
+    if not STDCELL.is_file():
+        raise BenchError(f"the kit's standard cells are missing: {STDCELL}")
+    for token, text in (("@HEADER@", header), ("@NETLIST@", netlist), ("@COLUMN@", column),
+                        ("@STDCELL@", STDCELL), ("@LOADS@", loads)):
         deck = deck.replace(token, str(text))
     path = folder / "sense.sp"
-    path.write_text(deck)
-    return path
+    path.write_text(flat_names(deck) if extracted else deck)
+    return path, (flat_names if extracted else str)
 
 
 def search_offset(spice, vdd, read):
@@ -359,8 +382,8 @@ def search_offset(spice, vdd, read):
     # The clock stays low, the bitlines are held at the read's common mode and the enable ramps at
     # the read's slope. The output latch keeps the state that the read started from.
     ramp = read["rise"] / 0.6  # full swing at the 20 to 80 % slope
-    spice.run("alter rfbl = 1", "alter rfblb = 1", "alter rfsae = 1",
-              "alter @vclk[pwl] = [ 0 0 1 0 ]",
+    spice.run(f"alter rfbl = {BITLINE_HOLD}", f"alter rfblb = {BITLINE_HOLD}", "alter rfpre = 1",
+              "alter rfsae = 1", "alter @vsclk[pwl] = [ 0 0 1 0 ]",
               f"alter @vfsae[pwl] = [ 0 0 {SEARCH_FIRE:.4g} 0 {SEARCH_FIRE + ramp:.4g} {vdd} 1 {vdd} ]")
     stop = SEARCH_FIRE + ramp + SEARCH_SETTLE
 
@@ -374,7 +397,8 @@ def search_offset(spice, vdd, read):
 
 def simulate(folder, header, netlist, vdd):
     folder.mkdir(parents=True, exist_ok=True)
-    spice = Ngspice(write_deck(folder, header, netlist), folder, folder / "ngspice.log")
+    deck, probe = write_deck(folder, header, netlist)
+    spice = Ngspice(deck, folder, folder / "ngspice.log", probe)
     try:
         spice.run("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=8")
 

@@ -2,30 +2,37 @@ Sense margin of one column read through its own access path
 
 .include @HEADER@
 .include @NETLIST@
-.include @COLUMN@
+@COLUMN@
+.include @STDCELL@
 
 * The operating point of this circuit never converges by plain Newton iteration, so noopiter goes
 * straight to gmin stepping, which saves about 100 iterations in every run.
 .option klu noinit noopiter
 .param stored=1
 
-* SUPPLIES AND STATIC INPUTS
+* SUPPLIES
 VVDD VDD 0 {vdd}
 VVDDA VDDA 0 {vdd}
-VGO GO 0 {vdd}
-VWE WE_Q 0 0
-VD D 0 0
-VSLP SLP 0 0
-VSLPN SLP_N 0 {vdd}
+VBENCH VB 0 {vdd}
+
+* STATIC INPUTS, THROUGH KIT BUFFERS AS FROM THE CONTROL REGISTERS
+VSHIGH HIGH_S 0 {vdd}
+VSLOW LOW_S 0 0
+XHGO GO HIGH_S VB 0 sg13g2_buf_1
+XHWE WE_Q LOW_S VB 0 sg13g2_buf_1
+XHD D LOW_S VB 0 sg13g2_buf_1
+XHSLP SLP LOW_S VB 0 sg13g2_buf_1
+XHSLPN SLP_N HIGH_S VB 0 sg13g2_buf_1
 
 * CLOCK
-VCLK CLK 0 PWL(0 0 0.5n 0 0.55n {vdd})
+VSCLK CLK_S 0 PWL(0 0 0.3n 0 0.35n {vdd})
+XHCLK CLK CLK_S VB 0 sg13g2_buf_8
 
 * ADDRESS OF ROW 5
-VA0 A0 0 {vdd}
-VA1 A1 0 0
-VA2 A2 0 {vdd}
-VA3 A3 0 0
+XHA0 A0 HIGH_S VB 0 sg13g2_buf_1
+XHA1 A1 LOW_S VB 0 sg13g2_buf_1
+XHA2 A2 HIGH_S VB 0 sg13g2_buf_1
+XHA3 A3 LOW_S VB 0 sg13g2_buf_1
 
 * ACCESS PATH
 XTIM CLK GO WE_Q PRE_N WLE WWLE WEN RREF SAE ROWEN VDD 0 access_timing
@@ -59,12 +66,15 @@ CWWLE WWLE 0 15f
 CROWEN ROWEN 0 15f
 
 * OFFSET SEARCH DRIVE
-* Open during the reads. The search closes the resistors to 1 ohm, which holds the bitlines and
-* overrides the sense enable driver of access_timing while the clock stays low.
+* Open during the reads. The search sets the bitlines through 1 Mohm, so their own capacitance takes
+* the kickback of the input pair as in a read, forces PRE_N high through 1 ohm so precharge is off
+* while the clock stays low, and overrides the sense enable driver of access_timing through 1 ohm.
 RFBL xcol.bl FBL 1e12
 VFBL FBL 0 0
 RFBLB xcol.blb FBLB 1e12
 VFBLB FBLB 0 0
+RFPRE PRE_N FPRE 1e12
+VFPRE FPRE 0 {vdd}
 RFSAE SAE FSAE 1e12
 VFSAE FSAE 0 PWL(0 0 1 0)
 

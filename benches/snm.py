@@ -60,6 +60,42 @@ def read_butterfly(path):
     return x, out_left, out_right
 
 
+RAIL_TOLERANCE = 0.05  # V, every cell of the column from its own rail at the operating point
+ROWS = 16
+
+
+def check_rails(path):
+    """Largest distance of a storage node from its rail, from lines 'rails VDDC VSSC' and 'cell ROW Q QB'."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error.strerror}") from None
+    rails, cells = None, {}
+    for number, fields in enumerate(lines, start=1):
+        try:
+            if fields[0] == "rails" and len(fields) == 3 and rails is None:
+                rails = float(fields[1]), float(fields[2])
+            elif fields[0] == "cell" and len(fields) == 4 and int(fields[1]) not in cells:
+                cells[int(fields[1])] = float(fields[2]), float(fields[3])
+            else:
+                raise ValueError
+        except (IndexError, ValueError):
+            raise DataError(f"{path} line {number}: expected 'rails H L' once or 'cell ROW Q QB', read {' '.join(fields)!r}") from None
+    if rails is None or sorted(cells) != list(range(ROWS)):
+        raise DataError(f"{path} lacks the rails or a row of the column")
+    high, low = rails
+    worst = 0.0
+    for row, nodes in sorted(cells.items()):
+        error = max(abs(max(nodes) - high), abs(min(nodes) - low))
+        if not math.isfinite(error):
+            raise DataError(f"{path}: row {row} is not a number")
+        if error > RAIL_TOLERANCE:
+            raise DataError(f"row {row} ends {1e3 * error:.0f} mV from its rail, so the operating point is not a held state")
+        worst = max(worst, error)
+    return worst
+
+
 # ROTATED CURVES
 
 def rotate(across, up):
@@ -144,6 +180,7 @@ def main(arguments):
         path = os.path.join(path, "butterfly.txt")
 
     try:
+        rail_error = check_rails(os.path.join(os.path.dirname(path), "rails.txt"))
         x, out_left, out_right = read_butterfly(path)
         lobe1, lobe2 = lobes(x, out_left, out_right)
     except DataError as error:
@@ -153,6 +190,7 @@ def main(arguments):
     print(f"snm_mv = {1e3 * min(lobe1, lobe2):.2f}")
     print(f"snm_lobe1_mv = {1e3 * lobe1:.2f}")
     print(f"snm_lobe2_mv = {1e3 * lobe2:.2f}")
+    print(f"rail_error_mv = {1e3 * rail_error:.2f}")
     return 0
 
 

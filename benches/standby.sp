@@ -15,6 +15,7 @@ VVDDA VDDA 0 PWL(0 0 5n {vdd})
 VBENCH VB 0 PWL(0 0 5n {vdd})
 VREFD REFD 0 {vdd}
 VREFA REFA 0 {vdd}
+VREFW REFW 0 {vdd}                  $ NI gates of the reference column, apart so their current is counted
 
 * MACRO
 XDUT CLK RST_N IDLE IDLE IDLE IDLE IDLE IDLE
@@ -59,13 +60,15 @@ XLREADY READYL READY VB 0 sg13g2_buf_1
 XREF
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ REFD REFD REFD REFD REFD REFD REFD REFD REFD REFD REFD REFD REFD REFD REFD REFD
++ REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW
 + 0 0 0 0 0 REFD 0 REFQ REFD REFA 0 column
 XLREF REFQL REFQ VB 0 sg13g2_buf_1
 
 * REFERENCE TAPS
 * gmin stepping leaves the reference cells metastable. The taps hold the data of row k (BITk at
 * 1 V for a one) while the first point converges, then fade over 16 decades in a DC sweep of FADE.
+* They pull to the reference column's own VDDC and VSSC, because taps to VDD and 0 can put a column
+* on its metastable solution.
 VFADE FADE 0 0
 BTAPG TAPG 0 V = 1e-2 * pow(10, -v(fade))     $ tap conductance in siemens
 VBIT0 BIT0 0 0
@@ -84,44 +87,44 @@ VBIT12 BIT12 0 0
 VBIT13 BIT13 0 0
 VBIT14 BIT14 0 0
 VBIT15 BIT15 0 0
-BT0Q xref.xc0.q 0 I = v(tapg) * (v(xref.xc0.q) - v(refd) * v(bit0))
-BT0B xref.xc0.qb 0 I = v(tapg) * (v(xref.xc0.qb) - v(refd) * (1 - v(bit0)))
-BT1Q xref.xc1.q 0 I = v(tapg) * (v(xref.xc1.q) - v(refd) * v(bit1))
-BT1B xref.xc1.qb 0 I = v(tapg) * (v(xref.xc1.qb) - v(refd) * (1 - v(bit1)))
-BT2Q xref.xc2.q 0 I = v(tapg) * (v(xref.xc2.q) - v(refd) * v(bit2))
-BT2B xref.xc2.qb 0 I = v(tapg) * (v(xref.xc2.qb) - v(refd) * (1 - v(bit2)))
-BT3Q xref.xc3.q 0 I = v(tapg) * (v(xref.xc3.q) - v(refd) * v(bit3))
-BT3B xref.xc3.qb 0 I = v(tapg) * (v(xref.xc3.qb) - v(refd) * (1 - v(bit3)))
-BT4Q xref.xc4.q 0 I = v(tapg) * (v(xref.xc4.q) - v(refd) * v(bit4))
-BT4B xref.xc4.qb 0 I = v(tapg) * (v(xref.xc4.qb) - v(refd) * (1 - v(bit4)))
-BT5Q xref.xc5.q 0 I = v(tapg) * (v(xref.xc5.q) - v(refd) * v(bit5))
-BT5B xref.xc5.qb 0 I = v(tapg) * (v(xref.xc5.qb) - v(refd) * (1 - v(bit5)))
-BT6Q xref.xc6.q 0 I = v(tapg) * (v(xref.xc6.q) - v(refd) * v(bit6))
-BT6B xref.xc6.qb 0 I = v(tapg) * (v(xref.xc6.qb) - v(refd) * (1 - v(bit6)))
-BT7Q xref.xc7.q 0 I = v(tapg) * (v(xref.xc7.q) - v(refd) * v(bit7))
-BT7B xref.xc7.qb 0 I = v(tapg) * (v(xref.xc7.qb) - v(refd) * (1 - v(bit7)))
-BT8Q xref.xc8.q 0 I = v(tapg) * (v(xref.xc8.q) - v(refd) * v(bit8))
-BT8B xref.xc8.qb 0 I = v(tapg) * (v(xref.xc8.qb) - v(refd) * (1 - v(bit8)))
-BT9Q xref.xc9.q 0 I = v(tapg) * (v(xref.xc9.q) - v(refd) * v(bit9))
-BT9B xref.xc9.qb 0 I = v(tapg) * (v(xref.xc9.qb) - v(refd) * (1 - v(bit9)))
-BT10Q xref.xc10.q 0 I = v(tapg) * (v(xref.xc10.q) - v(refd) * v(bit10))
-BT10B xref.xc10.qb 0 I = v(tapg) * (v(xref.xc10.qb) - v(refd) * (1 - v(bit10)))
-BT11Q xref.xc11.q 0 I = v(tapg) * (v(xref.xc11.q) - v(refd) * v(bit11))
-BT11B xref.xc11.qb 0 I = v(tapg) * (v(xref.xc11.qb) - v(refd) * (1 - v(bit11)))
-BT12Q xref.xc12.q 0 I = v(tapg) * (v(xref.xc12.q) - v(refd) * v(bit12))
-BT12B xref.xc12.qb 0 I = v(tapg) * (v(xref.xc12.qb) - v(refd) * (1 - v(bit12)))
-BT13Q xref.xc13.q 0 I = v(tapg) * (v(xref.xc13.q) - v(refd) * v(bit13))
-BT13B xref.xc13.qb 0 I = v(tapg) * (v(xref.xc13.qb) - v(refd) * (1 - v(bit13)))
-BT14Q xref.xc14.q 0 I = v(tapg) * (v(xref.xc14.q) - v(refd) * v(bit14))
-BT14B xref.xc14.qb 0 I = v(tapg) * (v(xref.xc14.qb) - v(refd) * (1 - v(bit14)))
-BT15Q xref.xc15.q 0 I = v(tapg) * (v(xref.xc15.q) - v(refd) * v(bit15))
-BT15B xref.xc15.qb 0 I = v(tapg) * (v(xref.xc15.qb) - v(refd) * (1 - v(bit15)))
+BT0Q xref.xc0.q 0 I = v(tapg) * (v(xref.xc0.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit0)))
+BT0B xref.xc0.qb 0 I = v(tapg) * (v(xref.xc0.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit0))))
+BT1Q xref.xc1.q 0 I = v(tapg) * (v(xref.xc1.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit1)))
+BT1B xref.xc1.qb 0 I = v(tapg) * (v(xref.xc1.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit1))))
+BT2Q xref.xc2.q 0 I = v(tapg) * (v(xref.xc2.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit2)))
+BT2B xref.xc2.qb 0 I = v(tapg) * (v(xref.xc2.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit2))))
+BT3Q xref.xc3.q 0 I = v(tapg) * (v(xref.xc3.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit3)))
+BT3B xref.xc3.qb 0 I = v(tapg) * (v(xref.xc3.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit3))))
+BT4Q xref.xc4.q 0 I = v(tapg) * (v(xref.xc4.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit4)))
+BT4B xref.xc4.qb 0 I = v(tapg) * (v(xref.xc4.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit4))))
+BT5Q xref.xc5.q 0 I = v(tapg) * (v(xref.xc5.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit5)))
+BT5B xref.xc5.qb 0 I = v(tapg) * (v(xref.xc5.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit5))))
+BT6Q xref.xc6.q 0 I = v(tapg) * (v(xref.xc6.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit6)))
+BT6B xref.xc6.qb 0 I = v(tapg) * (v(xref.xc6.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit6))))
+BT7Q xref.xc7.q 0 I = v(tapg) * (v(xref.xc7.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit7)))
+BT7B xref.xc7.qb 0 I = v(tapg) * (v(xref.xc7.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit7))))
+BT8Q xref.xc8.q 0 I = v(tapg) * (v(xref.xc8.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit8)))
+BT8B xref.xc8.qb 0 I = v(tapg) * (v(xref.xc8.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit8))))
+BT9Q xref.xc9.q 0 I = v(tapg) * (v(xref.xc9.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit9)))
+BT9B xref.xc9.qb 0 I = v(tapg) * (v(xref.xc9.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit9))))
+BT10Q xref.xc10.q 0 I = v(tapg) * (v(xref.xc10.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit10)))
+BT10B xref.xc10.qb 0 I = v(tapg) * (v(xref.xc10.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit10))))
+BT11Q xref.xc11.q 0 I = v(tapg) * (v(xref.xc11.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit11)))
+BT11B xref.xc11.qb 0 I = v(tapg) * (v(xref.xc11.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit11))))
+BT12Q xref.xc12.q 0 I = v(tapg) * (v(xref.xc12.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit12)))
+BT12B xref.xc12.qb 0 I = v(tapg) * (v(xref.xc12.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit12))))
+BT13Q xref.xc13.q 0 I = v(tapg) * (v(xref.xc13.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit13)))
+BT13B xref.xc13.qb 0 I = v(tapg) * (v(xref.xc13.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit13))))
+BT14Q xref.xc14.q 0 I = v(tapg) * (v(xref.xc14.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit14)))
+BT14B xref.xc14.qb 0 I = v(tapg) * (v(xref.xc14.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit14))))
+BT15Q xref.xc15.q 0 I = v(tapg) * (v(xref.xc15.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit15)))
+BT15B xref.xc15.qb 0 I = v(tapg) * (v(xref.xc15.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit15))))
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xcol0.vddc) v(xdut.xcol0.vssc) v(xref.vddc) v(xref.vssc) i(vvdda) i(vvdd)
+save v(xdut.xcol0.vddc) v(xdut.xcol0.vssc) v(xref.vddc) v(xref.vssc) i(vvdda) i(vvdd) i(vrefw)
 + v(xdut.xcol0.xc0.q) v(xdut.xcol0.xc0.qb) v(xdut.xcol0.xc1.q) v(xdut.xcol0.xc1.qb)
 + v(xdut.xcol0.xc2.q) v(xdut.xcol0.xc2.qb) v(xdut.xcol0.xc3.q) v(xdut.xcol0.xc3.qb)
 + v(xdut.xcol0.xc4.q) v(xdut.xcol0.xc4.qb) v(xdut.xcol0.xc5.q) v(xdut.xcol0.xc5.qb)
@@ -138,6 +141,15 @@ save v(xdut.xcol0.vddc) v(xdut.xcol0.vssc) v(xref.vddc) v(xref.vssc) i(vvdda) i(
 + v(xref.xc10.q) v(xref.xc10.qb) v(xref.xc11.q) v(xref.xc11.qb)
 + v(xref.xc12.q) v(xref.xc12.qb) v(xref.xc13.q) v(xref.xc13.qb)
 + v(xref.xc14.q) v(xref.xc14.qb) v(xref.xc15.q) v(xref.xc15.qb)
+
+* EVERY CELL OF THE ARRAY
+* The leakage is taken on all zeros, the leakiest data at ff_hot, which the power-up leaves. The end
+* state of every cell is counted, so other data fails the bench instead of lowering the figure.
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xdut.xcol{$column}.xc{$row}.q) v(xdut.xcol{$column}.xc{$row}.qb)
+  end
+end
 
 * SLEEP ENTRY AND SETTLING
 tran 50p 15m 0 10u
@@ -161,12 +173,23 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vbit{$row} dc = q gt qb
 end
 
+* ARRAY DATA AT THE END
+let ones = 0
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let one = v(xdut.xcol{$column}.xc{$row}.q)[last] gt v(xdut.xcol{$column}.xc{$row}.qb)[last]
+    let ones = ones + one
+  end
+end
+echo "ones $&ones" > array.txt
+
 * REFERENCE OPERATING POINT
 dc vfade 0 16 0.5
 let point = length(v(xref.vddc)) - 1
 let vddc = v(xref.vddc)
 let vssc = v(xref.vssc)
-wrdata reference.txt vddc vssc
+let wlb_current = i(vrefw)
+wrdata reference.txt vddc vssc wlb_current
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let q = v(xref.xc{$row}.q)[point]
   let qb = v(xref.xc{$row}.qb)[point]

@@ -8,6 +8,7 @@ BITS = 256
 ROWS = 16
 STATES = ("start", "end", "reference")
 TENTH = 0.1
+RAIL_TOLERANCE = 0.05  # V, a reference cell from its own rail
 MIN_WINDOW_POINTS = 10
 
 
@@ -60,6 +61,11 @@ def read_table(path, scale, names):
 
 def read_cells(path):
     """{state: {row: bit}} from lines 'STATE ROW Q QB', where a bit is one when Q is above QB."""
+    return {state: {row: int(q > qb) for row, (q, qb) in rows.items()} for state, rows in read_levels(path).items()}
+
+
+def read_levels(path):
+    """{state: {row: (Q, QB)}} from lines 'STATE ROW Q QB'."""
     cells = {state: {} for state in STATES}
     for number, line in numbered_lines(path):
         fields = line.split()
@@ -71,13 +77,28 @@ def read_cells(path):
             raise DataError(f"{path} line {number}: expected STATE ROW Q QB, read {line.strip()!r}")
         if row in cells[state]:
             raise DataError(f"{path} line {number}: {state} row {row} is given twice")
-        cells[state][row] = int(q > qb)
+        cells[state][row] = (q, qb)
 
     for state, rows in cells.items():
         if len(rows) != ROWS:
             absent = min(set(range(ROWS)) - set(rows))
             raise DataError(f"{path} has no {state} row {absent}")
     return cells
+
+
+def read_array(path):
+    """Number of ones held by the whole array at the end, from the line 'ones N'."""
+    lines = numbered_lines(path)
+    fields = lines[0][1].split() if len(lines) == 1 else []
+    try:
+        if len(fields) != 2 or fields[0] != "ones":
+            raise ValueError
+        ones = float(fields[1])
+    except ValueError:
+        raise DataError(f"{path}: expected one line 'ones N'") from None
+    if not (ones.is_integer() and 0 <= ones <= BITS):
+        raise DataError(f"{path}: {fields[1]} is no count of bits")
+    return int(ones)
 
 
 # FIGURES
@@ -104,6 +125,17 @@ def differences(first, second):
     return sum(first[row] != second[row] for row in range(ROWS))
 
 
+def rail_error(levels, vddc, vssc):
+    """Largest distance of a reference storage node from its rail; over the tolerance the point is no held state."""
+    worst = 0.0
+    for row, (q, qb) in sorted(levels.items()):
+        error = max(abs(max(q, qb) - vddc), abs(min(q, qb) - vssc))
+        if error > RAIL_TOLERANCE:
+            raise DataError(f"reference row {row} ends {1e3 * error:.0f} mV from its rail, so its operating point is not a held state")
+        worst = max(worst, error)
+    return worst
+
+
 def figures(standby, reference, cells):
     time = standby["time"]
     window, (vdda, vdd, vddc, vssc) = last_tenth(
@@ -115,9 +147,15 @@ def figures(standby, reference, cells):
     same = differences(cells["reference"], cells["end"]) == 0
     settle = abs(cell[-1] - reference_cell) * 1e3 if same else math.nan
 
+    # the NI gates draw their current from VDD through the wordline drivers, so it moves from the
+    # periphery's share to the array's
+    array = -average(window, vdda) * 1e12 / BITS
+    gates = -reference["wlb_current"][-1] * 1e12 / ROWS
     return {
-        "leak_pa_per_bit": -average(window, vdda) * 1e12 / BITS,
-        "periphery_pa_per_bit": -average(window, vdd) * 1e12 / BITS,
+        "leak_pa_per_bit": array + gates,
+        "vdda_pa_per_bit": array,
+        "wlb_gate_pa_per_bit": gates,
+        "periphery_pa_per_bit": -average(window, vdd) * 1e12 / BITS - gates,
         "vddc": vddc[-1],
         "vssc": vssc[-1],
         "settle_error_mv": settle,
@@ -142,8 +180,13 @@ def main(arguments):
 
     try:
         standby = read_table(os.path.join(folder, "standby.txt"), "time", ("vddc", "vssc", "vdda_current", "vdd_current"))
-        reference = read_table(os.path.join(folder, "reference.txt"), "v-sweep", ("vddc", "vssc"))
+        reference = read_table(os.path.join(folder, "reference.txt"), "v-sweep", ("vddc", "vssc", "wlb_current"))
+        levels = read_levels(os.path.join(folder, "cells.txt"))
         cells = read_cells(os.path.join(folder, "cells.txt"))
+        ones = read_array(os.path.join(folder, "array.txt"))
+        if ones:
+            raise DataError(f"the array holds {ones} ones in standby, not all zeros, the leakiest data at ff_hot")
+        reference_error = rail_error(levels["reference"], reference["vddc"][-1], reference["vssc"][-1])
         values = figures(standby, reference, cells)
     except DataError as error:
         print(f"standby_check: {error}", file=sys.stderr)
@@ -152,12 +195,15 @@ def main(arguments):
     if math.isnan(values["settle_error_mv"]):
         print("standby_check: the reference column does not hold the data of column 0", file=sys.stderr)
     print(f"leak_pa_per_bit = {values['leak_pa_per_bit']:.4g}")
+    print(f"vdda_pa_per_bit = {values['vdda_pa_per_bit']:.4g}")
+    print(f"wlb_gate_pa_per_bit = {values['wlb_gate_pa_per_bit']:.4g}")
     print(f"periphery_pa_per_bit = {values['periphery_pa_per_bit']:.4g}")
     print(f"vddc = {values['vddc']:.5f}")
     print(f"vssc = {values['vssc']:.5f}")
     print(f"settle_error_mv = {values['settle_error_mv']:.3f}")
     print(f"drift_mv = {values['drift_mv']:.3f}")
     print(f"data_errors = {values['data_errors']}")
+    print(f"reference_rail_error_mv = {1e3 * reference_error:.2f}")
     return 0
 
 

@@ -52,7 +52,8 @@ XNO2 ROWENB WDDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPO3 ROWEN ROWENB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNO3 ROWEN ROWENB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* WORDLINE ENABLE, SIX SLOW STAGES AFTER THE WINDOW SO THE ROW AND WLB SETTLE FIRST
+* WORDLINE ENABLE, EIGHT SLOW STAGES AFTER THE WINDOW SO THE ROW AND WLB SETTLE FIRST
+* Six stages left WLB only 37 ps ahead of WL at sf_cold, which extracted wire on WLB can invert.
 XPW1 W1 ENG VDD VDD sg13_lv_pmos w=0.6u l=0.25u          $ long l for delay
 XNW1 W1 ENG VSS VSS sg13_lv_nmos w=0.3u l=0.25u
 XPW2 W2 W1 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
@@ -63,8 +64,12 @@ XPW4 W4 W3 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
 XNW4 W4 W3 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
 XPW5 W5 W4 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
 XNW5 W5 W4 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XPW6 WLEI W5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNW6 WLEI W5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPW5A W5A W5 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
+XNW5A W5A W5 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
+XPW5B W5B W5A VDD VDD sg13_lv_pmos w=0.6u l=0.25u
+XNW5B W5B W5A VSS VSS sg13_lv_nmos w=0.3u l=0.25u
+XPW6 WLEI W5B VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNW6 WLEI W5B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPW7 WLEB WLEI VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNW7 WLEB WLEI VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPW8 WLE WLEB VDD VDD sg13_lv_pmos w=3u l=0.13u           $ 16 wordline drivers and the decoder wire

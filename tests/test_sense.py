@@ -329,8 +329,8 @@ class FakeSpice:
 
 
 def fake_bench(monkeypatch, spice):
-    monkeypatch.setattr(sense, "write_deck", lambda folder, header, netlist: folder / "sense.sp")
-    monkeypatch.setattr(sense, "Ngspice", lambda deck, folder, log: spice)
+    monkeypatch.setattr(sense, "write_deck", lambda folder, header, netlist: (folder / "sense.sp", str))
+    monkeypatch.setattr(sense, "Ngspice", lambda deck, folder, log, probe: spice)
 
 
 @pytest.mark.parametrize("threshold_one, threshold_zero", [(0.007, -0.004), (-0.004, 0.007)])
@@ -424,3 +424,15 @@ def test_session_runs_and_reports_failures(tmp_path):
             spice.run("tran 10p 2n")
     finally:
         spice.close()
+
+
+# EXTRACTED COLUMN
+
+@pytest.mark.parametrize("schematic, extracted", [
+    (".ic v(xcol.xc5.q)={vdd}", ".ic v(xcol.xc5_q)={vdd}"),
+    ("v(xcol.xsa.set_n) v(xcol.bl)", "v(xcol.xsa_set_n) v(xcol.bl)"),
+    ("RFBL xcol.bl FBL 1e12", "RFBL xcol.bl FBL 1e12"),
+    ("XCOL 0 WL5 column", "XCOL 0 WL5 column"),
+])
+def test_flat_names(schematic, extracted):
+    assert sense.flat_names(schematic) == extracted

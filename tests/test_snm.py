@@ -27,21 +27,34 @@ def figures(result):
     assert result.returncode == 0, result.stderr
     pairs = [line.split(" = ") for line in result.stdout.splitlines()]
     values = {name: float(value) for name, value in pairs}
-    assert sorted(values) == ["snm_lobe1_mv", "snm_lobe2_mv", "snm_mv"]
-    assert len(pairs) == 3
+    assert sorted(values) == ["rail_error_mv", "snm_lobe1_mv", "snm_lobe2_mv", "snm_mv"]
+    assert len(pairs) == 4
     return values
+
+
+def write_rails(folder, offsets=None, high=HIGH, low=LOW):
+    """rails.txt of a column whose rows hold alternate data, each node `offsets[row]` V inside its rail."""
+    offsets = offsets or {}
+    lines = [f"rails {high} {low}"]
+    for row in range(16):
+        inside = offsets.get(row, 0.0)
+        q, qb = (high - inside, low + inside) if row % 2 else (low + inside, high - inside)
+        lines.append(f"cell {row} {q} {qb}")
+    (Path(folder) / "rails.txt").write_text("\n".join(lines) + "\n")
 
 
 def write(path, x, out_left, out_right):
     with open(path, "w") as handle:
         for sweep, left, right in zip(x, out_left, out_right):
             handle.write(f" {sweep:.8e}  {left:.8e}  {sweep:.8e}  {right:.8e} \n")
+    write_rails(Path(path).parent)
     return path
 
 
 def swapped(source, target):
     rows = [line.split() for line in source.read_text().splitlines() if line.strip()]
     target.write_text("".join(f" {x}  {right}  {x}  {left} \n" for x, left, _, right in rows))
+    write_rails(target.parent)
     return target
 
 
@@ -119,6 +132,7 @@ def test_descending_sweep(tmp_path):
     rows = (CASES / "snm_pwl_unequal.txt").read_text().splitlines()
     path = tmp_path / "butterfly.txt"
     path.write_text("\n".join(reversed(rows)) + "\n")
+    write_rails(tmp_path)
     values = figures(run(path))
     assert values["snm_lobe1_mv"] == pytest.approx(250, rel=0.01)
     assert values["snm_lobe2_mv"] == pytest.approx(450, rel=0.01)
@@ -126,6 +140,7 @@ def test_descending_sweep(tmp_path):
 
 def test_reads_signoff_dir(tmp_path):
     (tmp_path / "butterfly.txt").write_text((CASES / "snm_pwl_unequal.txt").read_text())
+    write_rails(tmp_path)
     values = figures(run(environment={"SIGNOFF_DIR": str(tmp_path)}))
     assert values["snm_mv"] == pytest.approx(250, rel=0.01)
 
@@ -211,7 +226,7 @@ def test_low_gain_pair_has_no_lobe(tmp_path):
     inverter = tanh_inverter(0.60, steepness=2.5)
     x = sweep()
     values = figures(run(write(tmp_path / "butterfly.txt", x, inverter(x), inverter(x))))
-    assert values == {"snm_mv": 0, "snm_lobe1_mv": 0, "snm_lobe2_mv": 0}
+    assert values == {"snm_mv": 0, "snm_lobe1_mv": 0, "snm_lobe2_mv": 0, "rail_error_mv": 0}
 
 
 def test_nearly_closed_lobe_stays_positive(tmp_path):
@@ -264,12 +279,14 @@ def test_bad_line(tmp_path, line, message):
     rows[4] = line
     path = tmp_path / "butterfly.txt"
     path.write_text("\n".join(rows) + "\n")
+    write_rails(tmp_path)
     refused(run(path), message)
 
 
 def test_blank_file(tmp_path):
     path = tmp_path / "butterfly.txt"
     path.write_text("\n \n\n")
+    write_rails(tmp_path)
     refused(run(path), "holds no data")
 
 
@@ -290,3 +307,42 @@ def test_sweep_narrower_than_lobes(tmp_path):
     left = right = tanh_inverter(0.60)
     x = sweep(0.55, 0.65)
     refused(run(write(tmp_path / "butterfly.txt", x, left(x), right(x))), "runs off the end of the sweep")
+
+
+# CELLS AT THEIR RAILS
+
+def test_rail_error_reported(tmp_path):
+    path = (tmp_path / "butterfly.txt")
+    path.write_text((CASES / "snm_pwl_unequal.txt").read_text())
+    write_rails(tmp_path, {3: 0.012, 9: 0.030})
+    assert figures(run(path))["rail_error_mv"] == pytest.approx(30.0, abs=0.01)
+
+
+@pytest.mark.parametrize("row", [0, 15])
+def test_cell_off_its_rail_fails(tmp_path, row):
+    path = (tmp_path / "butterfly.txt")
+    path.write_text((CASES / "snm_pwl_unequal.txt").read_text())
+    write_rails(tmp_path, {row: 0.051})
+    refused(run(path), f"row {row} ends 51 mV from its rail")
+
+
+def test_metastable_column_fails(tmp_path):
+    path = (tmp_path / "butterfly.txt")
+    path.write_text((CASES / "snm_pwl_unequal.txt").read_text())
+    write_rails(tmp_path, {row: 0.22 for row in range(16)}, high=0.916, low=0.453)
+    refused(run(path), "row 0 ends 220 mV from its rail")
+
+
+def test_missing_rails_file(tmp_path):
+    path = (tmp_path / "butterfly.txt")
+    path.write_text((CASES / "snm_pwl_unequal.txt").read_text())
+    refused(run(path), "cannot read")
+
+
+@pytest.mark.parametrize("text", ["rails 0.95\n", "rails 0.95 0.25\ncell 0 0.25\n", "rails 0.95 0.25\n"])
+def test_garbled_rails_file(tmp_path, text):
+    path = (tmp_path / "butterfly.txt")
+    path.write_text((CASES / "snm_pwl_unequal.txt").read_text())
+    (tmp_path / "rails.txt").write_text(text)
+    result = run(path)
+    assert result.returncode == 1 and "rails" in result.stderr

@@ -29,8 +29,8 @@ def figures(result):
     assert result.returncode == 0, result.stderr
     pairs = [line.split(" = ") for line in result.stdout.splitlines()]
     values = {name: float(value) for name, value in pairs}
-    assert list(values) == ["leak_pa_per_bit", "periphery_pa_per_bit", "vddc", "vssc",
-                            "settle_error_mv", "drift_mv", "data_errors"]
+    assert list(values) == ["leak_pa_per_bit", "vdda_pa_per_bit", "wlb_gate_pa_per_bit", "periphery_pa_per_bit",
+                            "vddc", "vssc", "settle_error_mv", "drift_mv", "data_errors", "reference_rail_error_mv"]
     return values
 
 
@@ -41,7 +41,7 @@ def table(names, columns):
 
 
 def write_run(folder, time=None, vddc=0.9, vssc=0.25, vdda=-25.6e-9, vdd=-5.12e-9,
-              reference=(0.91, 0.25), start=None, end=None, reference_cells=None):
+              reference=(0.91, 0.25), start=None, end=None, reference_cells=None, wlb=0.0, ones=0):
     time = np.linspace(0, END, 3001) if time is None else np.asarray(time)
     level = lambda value: value(time) if callable(value) else np.full_like(time, value)
     (folder / "standby.txt").write_text(table(
@@ -49,8 +49,10 @@ def write_run(folder, time=None, vddc=0.9, vssc=0.25, vdda=-25.6e-9, vdd=-5.12e-
         [time, level(vddc), level(vssc), level(vdda), level(vdd)]))
     sweep = np.arange(0, 16.5, 0.5)
     (folder / "reference.txt").write_text(table(
-        ["v-sweep", "vddc", "vssc"],
-        [sweep, np.linspace(1.2, reference[0], sweep.size), np.linspace(0.0, reference[1], sweep.size)]))
+        ["v-sweep", "vddc", "vssc", "wlb_current"],
+        [sweep, np.linspace(1.2, reference[0], sweep.size), np.linspace(0.0, reference[1], sweep.size),
+         np.linspace(-1e-6, wlb, sweep.size)]))
+    (folder / "array.txt").write_text(f"ones {ones}\n")
     lines = []
     for state, rows in (("start", start or DATA), ("end", end or DATA), ("reference", reference_cells or DATA)):
         lines += [f"{state} {row} {q:g} {qb:g}" for row, (q, qb) in rows.items()]
@@ -286,3 +288,54 @@ def test_repeated_cell_row(tmp_path):
     lines[20] = lines[19]
     path.write_text("\n".join(lines) + "\n")
     refused(run(tmp_path), "line 21: end row 3 is given twice")
+
+
+# NI GATE CURRENT, ARRAY DATA AND REFERENCE RAILS
+
+def test_wlb_gate_current_moves_to_the_array(tmp_path):
+    # 160 pA into the 16 NI gates of the reference column is 10 pA a bit, taken from the periphery
+    values = figures(run(write_run(tmp_path, wlb=-160e-12)))
+    assert values["wlb_gate_pa_per_bit"] == pytest.approx(10, rel=1e-3)
+    assert values["vdda_pa_per_bit"] == pytest.approx(100, rel=1e-3)
+    assert values["leak_pa_per_bit"] == pytest.approx(110, rel=1e-3)
+    assert values["periphery_pa_per_bit"] == pytest.approx(10, rel=1e-3)
+
+
+@pytest.mark.parametrize("ones", [1, 256])
+def test_array_not_all_zeros_fails(tmp_path, ones):
+    refused(run(write_run(tmp_path, ones=ones)), f"the array holds {ones} ones")
+
+
+@pytest.mark.parametrize("text", ["", "ones\n", "ones 1.5\n", "zeros 0\n", "ones 0\nones 0\n", "ones 300\n"])
+def test_garbled_array_file(tmp_path, text):
+    write_run(tmp_path)
+    (tmp_path / "array.txt").write_text(text)
+    result = run(tmp_path)
+    assert result.returncode == 1 and "array.txt" in result.stderr
+
+
+def test_missing_array_file(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "array.txt").unlink()
+    refused(run(tmp_path), "cannot read")
+
+
+def test_reference_rail_error(tmp_path):
+    # reference rails end at 0.91 and 0.25 V, the cells sit at 0.9 and 0.25 V
+    assert figures(run(write_run(tmp_path)))["reference_rail_error_mv"] == pytest.approx(10, abs=0.01)
+
+
+@pytest.mark.parametrize("row, node, shift", [(0, "high", -0.041), (15, "low", 0.051), (7, "low", 0.051)])
+def test_reference_cell_off_its_rail_fails(tmp_path, row, node, shift):
+    # the high rail ends at 0.91 V, 10 mV above the cells, so both shifts leave a node 51 mV off
+    cells = dict(DATA)
+    levels = list(cells[row])
+    index = levels.index(max(levels) if node == "high" else min(levels))
+    levels[index] += shift
+    cells[row] = tuple(levels)
+    refused(run(write_run(tmp_path, reference_cells=cells)), f"reference row {row} ends 51 mV")
+
+
+def test_metastable_reference_fails(tmp_path):
+    cells = {row: (0.675, 0.675) for row in range(16)}
+    refused(run(write_run(tmp_path, reference_cells=cells)), "reference row 0 ends")

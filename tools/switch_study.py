@@ -39,9 +39,7 @@ def deck(corner, weak_n, weak_p, main_p, main_n):
     process, vdd, temp = CORNERS[corner]
     hold = (ROOT / "benches" / "hold.sp").read_text().splitlines()
     body = [line for line in hold[1:] if not line.startswith(".include") and not line.startswith(".param vdd")]
-    body = "\n".join(body).replace('echo "cell_v = $&rail_span"',
-                                   'echo "cell_v = $&rail_span"\nlet leak = -i(vvdda) / 16 * 1e12\n'
-                                   'echo "leak_pa_per_bit = $&leak"', 1)
+    body = "\n".join(body)
     parts = [
         "switch study: hold bench with resized switches",
         f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}",
