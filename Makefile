@@ -21,7 +21,7 @@ sim: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout rules
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -31,9 +31,14 @@ test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# SWITCH STUDY, THREE ATTEMPTS AT THE STANDBY STRETCH
 study:
 	mkdir -p runs
-	$(PYTHON) tools/switch_study.py --jobs 4 --weak-p 0.3,0.4 0.15,1 --main-n 1.5,0.13 1,0.13 --out runs/switch_study.csv
+	$(PYTHON) tools/switch_study.py --corners ff_hot --jobs 4 --main-p 2,0.4 2,0.8 2,1.5 1,0.4 \
+		--main-n 1.5,0.13 0.8,0.13 1.5,1 1.5,2 --weak-p 0.3,0.4 0.15,1 --out runs/switch_study_1.csv
+	$(PYTHON) tools/switch_study.py --corners ff_hot --jobs 4 --main-p 2,0.4 4,0.8 7.5,1.5 --main-n 1.5,0.13 0.8,0.13 \
+		--weak-p 0.15,1 0.15,2 --weak-n 0.15,0.13 0.15,1 0.15,2 --out runs/switch_study_2.csv
+	$(PYTHON) tools/switch_study.py --jobs 4 --weak-p 0.3,0.4 0.15,2 0.15,4 --out runs/switch_study_3.csv
 
 write-margin: all
 	mkdir -p runs
@@ -43,3 +48,15 @@ write-margin: all
 periphery-standby: all
 	mkdir -p runs
 	$(PYTHON) tools/periphery_standby.py --corners tt ff_hot > runs/periphery_standby.csv
+
+# LAYOUT OF THE COLUMN
+COLUMN_GDS := build/layout/column.gds
+
+.PHONY: layout
+layout:
+	$(PYTHON) layout/column.py --out $(COLUMN_GDS)
+
+# KIT RULES MEASURED BY OUR OWN SCRIPT (LU.b AND WIDE-METAL SPACING)
+.PHONY: rules
+rules: layout
+	$(PYTHON) layout/rules.py $(COLUMN_GDS) --top column

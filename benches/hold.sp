@@ -25,41 +25,41 @@ XCOL
 * solution.
 VFADE FADE 0 0
 BTAPG TAPG 0 V = 1e-2 * pow(10, -v(fade))     $ tap conductance in siemens
-BT0H xcol.xc0.qb 0 I = v(tapg) * (v(xcol.xc0.qb) - v(xcol.vddc))
-BT0L xcol.xc0.q 0 I = v(tapg) * (v(xcol.xc0.q) - v(xcol.vssc))
-BT1H xcol.xc1.q 0 I = v(tapg) * (v(xcol.xc1.q) - v(xcol.vddc))
-BT1L xcol.xc1.qb 0 I = v(tapg) * (v(xcol.xc1.qb) - v(xcol.vssc))
-BT2H xcol.xc2.qb 0 I = v(tapg) * (v(xcol.xc2.qb) - v(xcol.vddc))
-BT2L xcol.xc2.q 0 I = v(tapg) * (v(xcol.xc2.q) - v(xcol.vssc))
-BT3H xcol.xc3.q 0 I = v(tapg) * (v(xcol.xc3.q) - v(xcol.vddc))
-BT3L xcol.xc3.qb 0 I = v(tapg) * (v(xcol.xc3.qb) - v(xcol.vssc))
-BT4H xcol.xc4.qb 0 I = v(tapg) * (v(xcol.xc4.qb) - v(xcol.vddc))
-BT4L xcol.xc4.q 0 I = v(tapg) * (v(xcol.xc4.q) - v(xcol.vssc))
-BT5H xcol.xc5.q 0 I = v(tapg) * (v(xcol.xc5.q) - v(xcol.vddc))
-BT5L xcol.xc5.qb 0 I = v(tapg) * (v(xcol.xc5.qb) - v(xcol.vssc))
-BT6H xcol.xc6.qb 0 I = v(tapg) * (v(xcol.xc6.qb) - v(xcol.vddc))
-BT6L xcol.xc6.q 0 I = v(tapg) * (v(xcol.xc6.q) - v(xcol.vssc))
-BT7H xcol.xc7.q 0 I = v(tapg) * (v(xcol.xc7.q) - v(xcol.vddc))
-BT7L xcol.xc7.qb 0 I = v(tapg) * (v(xcol.xc7.qb) - v(xcol.vssc))
-BT8H xcol.xc8.qb 0 I = v(tapg) * (v(xcol.xc8.qb) - v(xcol.vddc))
-BT8L xcol.xc8.q 0 I = v(tapg) * (v(xcol.xc8.q) - v(xcol.vssc))
-BT9H xcol.xc9.q 0 I = v(tapg) * (v(xcol.xc9.q) - v(xcol.vddc))
-BT9L xcol.xc9.qb 0 I = v(tapg) * (v(xcol.xc9.qb) - v(xcol.vssc))
-BT10H xcol.xc10.qb 0 I = v(tapg) * (v(xcol.xc10.qb) - v(xcol.vddc))
-BT10L xcol.xc10.q 0 I = v(tapg) * (v(xcol.xc10.q) - v(xcol.vssc))
-BT11H xcol.xc11.q 0 I = v(tapg) * (v(xcol.xc11.q) - v(xcol.vddc))
-BT11L xcol.xc11.qb 0 I = v(tapg) * (v(xcol.xc11.qb) - v(xcol.vssc))
-BT12H xcol.xc12.qb 0 I = v(tapg) * (v(xcol.xc12.qb) - v(xcol.vddc))
-BT12L xcol.xc12.q 0 I = v(tapg) * (v(xcol.xc12.q) - v(xcol.vssc))
-BT13H xcol.xc13.q 0 I = v(tapg) * (v(xcol.xc13.q) - v(xcol.vddc))
-BT13L xcol.xc13.qb 0 I = v(tapg) * (v(xcol.xc13.qb) - v(xcol.vssc))
-BT14H xcol.xc14.qb 0 I = v(tapg) * (v(xcol.xc14.qb) - v(xcol.vddc))
-BT14L xcol.xc14.q 0 I = v(tapg) * (v(xcol.xc14.q) - v(xcol.vssc))
-BT15H xcol.xc15.q 0 I = v(tapg) * (v(xcol.xc15.q) - v(xcol.vddc))
-BT15L xcol.xc15.qb 0 I = v(tapg) * (v(xcol.xc15.qb) - v(xcol.vssc))
+BT0H xcol.xc0_qb 0 I = v(tapg) * (v(xcol.xc0_qb) - v(xcol.vddc))
+BT0L xcol.xc0_q 0 I = v(tapg) * (v(xcol.xc0_q) - v(xcol.vssc))
+BT1H xcol.xc1_q 0 I = v(tapg) * (v(xcol.xc1_q) - v(xcol.vddc))
+BT1L xcol.xc1_qb 0 I = v(tapg) * (v(xcol.xc1_qb) - v(xcol.vssc))
+BT2H xcol.xc2_qb 0 I = v(tapg) * (v(xcol.xc2_qb) - v(xcol.vddc))
+BT2L xcol.xc2_q 0 I = v(tapg) * (v(xcol.xc2_q) - v(xcol.vssc))
+BT3H xcol.xc3_q 0 I = v(tapg) * (v(xcol.xc3_q) - v(xcol.vddc))
+BT3L xcol.xc3_qb 0 I = v(tapg) * (v(xcol.xc3_qb) - v(xcol.vssc))
+BT4H xcol.xc4_qb 0 I = v(tapg) * (v(xcol.xc4_qb) - v(xcol.vddc))
+BT4L xcol.xc4_q 0 I = v(tapg) * (v(xcol.xc4_q) - v(xcol.vssc))
+BT5H xcol.xc5_q 0 I = v(tapg) * (v(xcol.xc5_q) - v(xcol.vddc))
+BT5L xcol.xc5_qb 0 I = v(tapg) * (v(xcol.xc5_qb) - v(xcol.vssc))
+BT6H xcol.xc6_qb 0 I = v(tapg) * (v(xcol.xc6_qb) - v(xcol.vddc))
+BT6L xcol.xc6_q 0 I = v(tapg) * (v(xcol.xc6_q) - v(xcol.vssc))
+BT7H xcol.xc7_q 0 I = v(tapg) * (v(xcol.xc7_q) - v(xcol.vddc))
+BT7L xcol.xc7_qb 0 I = v(tapg) * (v(xcol.xc7_qb) - v(xcol.vssc))
+BT8H xcol.xc8_qb 0 I = v(tapg) * (v(xcol.xc8_qb) - v(xcol.vddc))
+BT8L xcol.xc8_q 0 I = v(tapg) * (v(xcol.xc8_q) - v(xcol.vssc))
+BT9H xcol.xc9_q 0 I = v(tapg) * (v(xcol.xc9_q) - v(xcol.vddc))
+BT9L xcol.xc9_qb 0 I = v(tapg) * (v(xcol.xc9_qb) - v(xcol.vssc))
+BT10H xcol.xc10_qb 0 I = v(tapg) * (v(xcol.xc10_qb) - v(xcol.vddc))
+BT10L xcol.xc10_q 0 I = v(tapg) * (v(xcol.xc10_q) - v(xcol.vssc))
+BT11H xcol.xc11_q 0 I = v(tapg) * (v(xcol.xc11_q) - v(xcol.vddc))
+BT11L xcol.xc11_qb 0 I = v(tapg) * (v(xcol.xc11_qb) - v(xcol.vssc))
+BT12H xcol.xc12_qb 0 I = v(tapg) * (v(xcol.xc12_qb) - v(xcol.vddc))
+BT12L xcol.xc12_q 0 I = v(tapg) * (v(xcol.xc12_q) - v(xcol.vssc))
+BT13H xcol.xc13_q 0 I = v(tapg) * (v(xcol.xc13_q) - v(xcol.vddc))
+BT13L xcol.xc13_qb 0 I = v(tapg) * (v(xcol.xc13_qb) - v(xcol.vssc))
+BT14H xcol.xc14_qb 0 I = v(tapg) * (v(xcol.xc14_qb) - v(xcol.vddc))
+BT14L xcol.xc14_q 0 I = v(tapg) * (v(xcol.xc14_q) - v(xcol.vssc))
+BT15H xcol.xc15_q 0 I = v(tapg) * (v(xcol.xc15_q) - v(xcol.vddc))
+BT15L xcol.xc15_qb 0 I = v(tapg) * (v(xcol.xc15_qb) - v(xcol.vssc))
 
 * The output latch of the sense amplifier is symmetric and would settle at its metastable point.
-.nodeset v(xcol.xsa.latch)=0 v(xcol.xsa.latch_n)={vdd}
+.nodeset v(xcol.xsa_latch)=0 v(xcol.xsa_latch_n)={vdd}
 
 * RAIL AND STORAGE NODE TAPS
 * Open (1e15 ohm) for the operating point, closed (1 mohm) by alter for the butterfly sweeps.
@@ -67,9 +67,9 @@ RTAPC xcol.vddc TAPC 1e15
 VTAPC TAPC 0 0
 RTAPS xcol.vssc TAPS 1e15
 VTAPS TAPS 0 0
-RTAPQ xcol.xc3.q TAPQ 1e15
+RTAPQ xcol.xc3_q TAPQ 1e15
 VTAPQ TAPQ 0 0
-RTAPQB xcol.xc3.qb TAPQB 1e15
+RTAPQB xcol.xc3_qb TAPQB 1e15
 VTAPQB TAPQB 0 0
 
 .control
@@ -102,8 +102,8 @@ echo "wlb_gate_pa_per_bit = $&wlb_gate"
 shell rm -f rails.txt
 echo "rails $&rail_high $&rail_low" >> rails.txt
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let q = v(xcol.xc{$row}.q)[point]
-  let qb = v(xcol.xc{$row}.qb)[point]
+  let q = v(xcol.xc{$row}_q)[point]
+  let qb = v(xcol.xc{$row}_qb)[point]
   echo "cell $row $&q $&qb" >> rails.txt
 end
 
@@ -121,7 +121,7 @@ set step = $&step
 * LEFT INVERTER, QB FORCED
 alter rtapqb = 1m
 dc vtapqb $low $high $step
-let outl = v(xcol.xc3.q)
+let outl = v(xcol.xc3_q)
 set left_plot = $curplot
 alter rtapqb = 1e15
 
@@ -129,7 +129,7 @@ alter rtapqb = 1e15
 alter rtapq = 1m
 dc vtapq $low $high $step
 let outl = {$left_plot}.outl
-let outr = v(xcol.xc3.qb)
+let outr = v(xcol.xc3_qb)
 wrdata butterfly.txt outl outr
 .endc
 .end

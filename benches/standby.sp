@@ -87,67 +87,67 @@ VBIT12 BIT12 0 0
 VBIT13 BIT13 0 0
 VBIT14 BIT14 0 0
 VBIT15 BIT15 0 0
-BT0Q xref.xc0.q 0 I = v(tapg) * (v(xref.xc0.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit0)))
-BT0B xref.xc0.qb 0 I = v(tapg) * (v(xref.xc0.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit0))))
-BT1Q xref.xc1.q 0 I = v(tapg) * (v(xref.xc1.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit1)))
-BT1B xref.xc1.qb 0 I = v(tapg) * (v(xref.xc1.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit1))))
-BT2Q xref.xc2.q 0 I = v(tapg) * (v(xref.xc2.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit2)))
-BT2B xref.xc2.qb 0 I = v(tapg) * (v(xref.xc2.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit2))))
-BT3Q xref.xc3.q 0 I = v(tapg) * (v(xref.xc3.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit3)))
-BT3B xref.xc3.qb 0 I = v(tapg) * (v(xref.xc3.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit3))))
-BT4Q xref.xc4.q 0 I = v(tapg) * (v(xref.xc4.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit4)))
-BT4B xref.xc4.qb 0 I = v(tapg) * (v(xref.xc4.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit4))))
-BT5Q xref.xc5.q 0 I = v(tapg) * (v(xref.xc5.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit5)))
-BT5B xref.xc5.qb 0 I = v(tapg) * (v(xref.xc5.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit5))))
-BT6Q xref.xc6.q 0 I = v(tapg) * (v(xref.xc6.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit6)))
-BT6B xref.xc6.qb 0 I = v(tapg) * (v(xref.xc6.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit6))))
-BT7Q xref.xc7.q 0 I = v(tapg) * (v(xref.xc7.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit7)))
-BT7B xref.xc7.qb 0 I = v(tapg) * (v(xref.xc7.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit7))))
-BT8Q xref.xc8.q 0 I = v(tapg) * (v(xref.xc8.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit8)))
-BT8B xref.xc8.qb 0 I = v(tapg) * (v(xref.xc8.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit8))))
-BT9Q xref.xc9.q 0 I = v(tapg) * (v(xref.xc9.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit9)))
-BT9B xref.xc9.qb 0 I = v(tapg) * (v(xref.xc9.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit9))))
-BT10Q xref.xc10.q 0 I = v(tapg) * (v(xref.xc10.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit10)))
-BT10B xref.xc10.qb 0 I = v(tapg) * (v(xref.xc10.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit10))))
-BT11Q xref.xc11.q 0 I = v(tapg) * (v(xref.xc11.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit11)))
-BT11B xref.xc11.qb 0 I = v(tapg) * (v(xref.xc11.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit11))))
-BT12Q xref.xc12.q 0 I = v(tapg) * (v(xref.xc12.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit12)))
-BT12B xref.xc12.qb 0 I = v(tapg) * (v(xref.xc12.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit12))))
-BT13Q xref.xc13.q 0 I = v(tapg) * (v(xref.xc13.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit13)))
-BT13B xref.xc13.qb 0 I = v(tapg) * (v(xref.xc13.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit13))))
-BT14Q xref.xc14.q 0 I = v(tapg) * (v(xref.xc14.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit14)))
-BT14B xref.xc14.qb 0 I = v(tapg) * (v(xref.xc14.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit14))))
-BT15Q xref.xc15.q 0 I = v(tapg) * (v(xref.xc15.q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit15)))
-BT15B xref.xc15.qb 0 I = v(tapg) * (v(xref.xc15.qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit15))))
+BT0Q xref.xc0_q 0 I = v(tapg) * (v(xref.xc0_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit0)))
+BT0B xref.xc0_qb 0 I = v(tapg) * (v(xref.xc0_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit0))))
+BT1Q xref.xc1_q 0 I = v(tapg) * (v(xref.xc1_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit1)))
+BT1B xref.xc1_qb 0 I = v(tapg) * (v(xref.xc1_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit1))))
+BT2Q xref.xc2_q 0 I = v(tapg) * (v(xref.xc2_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit2)))
+BT2B xref.xc2_qb 0 I = v(tapg) * (v(xref.xc2_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit2))))
+BT3Q xref.xc3_q 0 I = v(tapg) * (v(xref.xc3_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit3)))
+BT3B xref.xc3_qb 0 I = v(tapg) * (v(xref.xc3_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit3))))
+BT4Q xref.xc4_q 0 I = v(tapg) * (v(xref.xc4_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit4)))
+BT4B xref.xc4_qb 0 I = v(tapg) * (v(xref.xc4_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit4))))
+BT5Q xref.xc5_q 0 I = v(tapg) * (v(xref.xc5_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit5)))
+BT5B xref.xc5_qb 0 I = v(tapg) * (v(xref.xc5_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit5))))
+BT6Q xref.xc6_q 0 I = v(tapg) * (v(xref.xc6_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit6)))
+BT6B xref.xc6_qb 0 I = v(tapg) * (v(xref.xc6_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit6))))
+BT7Q xref.xc7_q 0 I = v(tapg) * (v(xref.xc7_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit7)))
+BT7B xref.xc7_qb 0 I = v(tapg) * (v(xref.xc7_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit7))))
+BT8Q xref.xc8_q 0 I = v(tapg) * (v(xref.xc8_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit8)))
+BT8B xref.xc8_qb 0 I = v(tapg) * (v(xref.xc8_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit8))))
+BT9Q xref.xc9_q 0 I = v(tapg) * (v(xref.xc9_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit9)))
+BT9B xref.xc9_qb 0 I = v(tapg) * (v(xref.xc9_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit9))))
+BT10Q xref.xc10_q 0 I = v(tapg) * (v(xref.xc10_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit10)))
+BT10B xref.xc10_qb 0 I = v(tapg) * (v(xref.xc10_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit10))))
+BT11Q xref.xc11_q 0 I = v(tapg) * (v(xref.xc11_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit11)))
+BT11B xref.xc11_qb 0 I = v(tapg) * (v(xref.xc11_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit11))))
+BT12Q xref.xc12_q 0 I = v(tapg) * (v(xref.xc12_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit12)))
+BT12B xref.xc12_qb 0 I = v(tapg) * (v(xref.xc12_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit12))))
+BT13Q xref.xc13_q 0 I = v(tapg) * (v(xref.xc13_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit13)))
+BT13B xref.xc13_qb 0 I = v(tapg) * (v(xref.xc13_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit13))))
+BT14Q xref.xc14_q 0 I = v(tapg) * (v(xref.xc14_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit14)))
+BT14B xref.xc14_qb 0 I = v(tapg) * (v(xref.xc14_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit14))))
+BT15Q xref.xc15_q 0 I = v(tapg) * (v(xref.xc15_q) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * v(bit15)))
+BT15B xref.xc15_qb 0 I = v(tapg) * (v(xref.xc15_qb) - (v(xref.vssc) + (v(xref.vddc) - v(xref.vssc)) * (1 - v(bit15))))
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xcol0.vddc) v(xdut.xcol0.vssc) v(xref.vddc) v(xref.vssc) i(vvdda) i(vvdd) i(vrefw)
-+ v(xdut.xcol0.xc0.q) v(xdut.xcol0.xc0.qb) v(xdut.xcol0.xc1.q) v(xdut.xcol0.xc1.qb)
-+ v(xdut.xcol0.xc2.q) v(xdut.xcol0.xc2.qb) v(xdut.xcol0.xc3.q) v(xdut.xcol0.xc3.qb)
-+ v(xdut.xcol0.xc4.q) v(xdut.xcol0.xc4.qb) v(xdut.xcol0.xc5.q) v(xdut.xcol0.xc5.qb)
-+ v(xdut.xcol0.xc6.q) v(xdut.xcol0.xc6.qb) v(xdut.xcol0.xc7.q) v(xdut.xcol0.xc7.qb)
-+ v(xdut.xcol0.xc8.q) v(xdut.xcol0.xc8.qb) v(xdut.xcol0.xc9.q) v(xdut.xcol0.xc9.qb)
-+ v(xdut.xcol0.xc10.q) v(xdut.xcol0.xc10.qb) v(xdut.xcol0.xc11.q) v(xdut.xcol0.xc11.qb)
-+ v(xdut.xcol0.xc12.q) v(xdut.xcol0.xc12.qb) v(xdut.xcol0.xc13.q) v(xdut.xcol0.xc13.qb)
-+ v(xdut.xcol0.xc14.q) v(xdut.xcol0.xc14.qb) v(xdut.xcol0.xc15.q) v(xdut.xcol0.xc15.qb)
-+ v(xref.xc0.q) v(xref.xc0.qb) v(xref.xc1.q) v(xref.xc1.qb)
-+ v(xref.xc2.q) v(xref.xc2.qb) v(xref.xc3.q) v(xref.xc3.qb)
-+ v(xref.xc4.q) v(xref.xc4.qb) v(xref.xc5.q) v(xref.xc5.qb)
-+ v(xref.xc6.q) v(xref.xc6.qb) v(xref.xc7.q) v(xref.xc7.qb)
-+ v(xref.xc8.q) v(xref.xc8.qb) v(xref.xc9.q) v(xref.xc9.qb)
-+ v(xref.xc10.q) v(xref.xc10.qb) v(xref.xc11.q) v(xref.xc11.qb)
-+ v(xref.xc12.q) v(xref.xc12.qb) v(xref.xc13.q) v(xref.xc13.qb)
-+ v(xref.xc14.q) v(xref.xc14.qb) v(xref.xc15.q) v(xref.xc15.qb)
++ v(xdut.xcol0.xc0_q) v(xdut.xcol0.xc0_qb) v(xdut.xcol0.xc1_q) v(xdut.xcol0.xc1_qb)
++ v(xdut.xcol0.xc2_q) v(xdut.xcol0.xc2_qb) v(xdut.xcol0.xc3_q) v(xdut.xcol0.xc3_qb)
++ v(xdut.xcol0.xc4_q) v(xdut.xcol0.xc4_qb) v(xdut.xcol0.xc5_q) v(xdut.xcol0.xc5_qb)
++ v(xdut.xcol0.xc6_q) v(xdut.xcol0.xc6_qb) v(xdut.xcol0.xc7_q) v(xdut.xcol0.xc7_qb)
++ v(xdut.xcol0.xc8_q) v(xdut.xcol0.xc8_qb) v(xdut.xcol0.xc9_q) v(xdut.xcol0.xc9_qb)
++ v(xdut.xcol0.xc10_q) v(xdut.xcol0.xc10_qb) v(xdut.xcol0.xc11_q) v(xdut.xcol0.xc11_qb)
++ v(xdut.xcol0.xc12_q) v(xdut.xcol0.xc12_qb) v(xdut.xcol0.xc13_q) v(xdut.xcol0.xc13_qb)
++ v(xdut.xcol0.xc14_q) v(xdut.xcol0.xc14_qb) v(xdut.xcol0.xc15_q) v(xdut.xcol0.xc15_qb)
++ v(xref.xc0_q) v(xref.xc0_qb) v(xref.xc1_q) v(xref.xc1_qb)
++ v(xref.xc2_q) v(xref.xc2_qb) v(xref.xc3_q) v(xref.xc3_qb)
++ v(xref.xc4_q) v(xref.xc4_qb) v(xref.xc5_q) v(xref.xc5_qb)
++ v(xref.xc6_q) v(xref.xc6_qb) v(xref.xc7_q) v(xref.xc7_qb)
++ v(xref.xc8_q) v(xref.xc8_qb) v(xref.xc9_q) v(xref.xc9_qb)
++ v(xref.xc10_q) v(xref.xc10_qb) v(xref.xc11_q) v(xref.xc11_qb)
++ v(xref.xc12_q) v(xref.xc12_qb) v(xref.xc13_q) v(xref.xc13_qb)
++ v(xref.xc14_q) v(xref.xc14_qb) v(xref.xc15_q) v(xref.xc15_qb)
 
 * EVERY CELL OF THE ARRAY
 * The leakage is taken on all zeros, the leakiest data at ff_hot, which the power-up leaves. The end
 * state of every cell is counted, so other data fails the bench instead of lowering the figure.
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xdut.xcol{$column}.xc{$row}.q) v(xdut.xcol{$column}.xc{$row}.qb)
+    save v(xdut.xcol{$column}.xc{$row}_q) v(xdut.xcol{$column}.xc{$row}_qb)
   end
 end
 
@@ -164,11 +164,11 @@ let stop = length(time) * mean(time lt 121n)
 let last = length(time) - 1
 shell rm -f cells.txt
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let q = v(xdut.xcol0.xc{$row}.q)[stop]
-  let qb = v(xdut.xcol0.xc{$row}.qb)[stop]
+  let q = v(xdut.xcol0.xc{$row}_q)[stop]
+  let qb = v(xdut.xcol0.xc{$row}_qb)[stop]
   echo "start $row $&q $&qb" >> cells.txt
-  let q = v(xdut.xcol0.xc{$row}.q)[last]
-  let qb = v(xdut.xcol0.xc{$row}.qb)[last]
+  let q = v(xdut.xcol0.xc{$row}_q)[last]
+  let qb = v(xdut.xcol0.xc{$row}_qb)[last]
   echo "end $row $&q $&qb" >> cells.txt
   alter vbit{$row} dc = q gt qb
 end
@@ -177,7 +177,7 @@ end
 let ones = 0
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let one = v(xdut.xcol{$column}.xc{$row}.q)[last] gt v(xdut.xcol{$column}.xc{$row}.qb)[last]
+    let one = v(xdut.xcol{$column}.xc{$row}_q)[last] gt v(xdut.xcol{$column}.xc{$row}_qb)[last]
     let ones = ones + one
   end
 end
@@ -191,8 +191,8 @@ let vssc = v(xref.vssc)
 let wlb_current = i(vrefw)
 wrdata reference.txt vddc vssc wlb_current
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let q = v(xref.xc{$row}.q)[point]
-  let qb = v(xref.xc{$row}.qb)[point]
+  let q = v(xref.xc{$row}_q)[point]
+  let qb = v(xref.xc{$row}_qb)[point]
   echo "reference $row $&q $&qb" >> cells.txt
 end
 .endc

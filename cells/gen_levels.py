@@ -64,12 +64,7 @@ def column():
         lines.append(f"XC{row} BL BLB WL{row} WWL{row} WLB{row} VDDC VSSC VDDA VSS bitcell")
     lines += ["", "* PERIPHERY",
               "XPW BL BLB PRE_N WEN D RREF VDDC VSSC VDDA VDD VSS precharge_write",
-              "XSA BL BLB SAE Q VDD VSS sense_amp", "",
-              "* WIRE ESTIMATES",
-              "CBL BL VSS 9f                 $ 45 um bitline",
-              "CBLB BLB VSS 9f",
-              "CVDDC VDDC VSS 12f            $ cell supply strap along the column",
-              "CVSSC VSSC VSS 12f",
+              "XSA BL BLB SAE Q VDD VSS sense_amp",
               ".ends"]
     return "\n".join(lines) + "\n"
 

@@ -35,11 +35,41 @@ def resized(cell, sizes):
     return text
 
 
+# METERS ON THE SWITCH DEVICES
+# Each device's channel current runs through a 0 V source, so the study can split a rail's current
+# between the main and the weak device. The rail node keeps its name.
+METERS = {
+    "svl_upper": (("XMAIN VDDC ", "XMAIN UP_MAIN ", "VMETER_MAIN UP_MAIN VDDC 0"),
+                  ("XWEAK VDDA VDDA VDDC ", "XWEAK VDDA VDDA UP_WEAK ", "VMETER_WEAK UP_WEAK VDDC 0")),
+    "svl_lower": (("XMAIN VSSC ", "XMAIN LO_MAIN ", "VMETER_MAIN VSSC LO_MAIN 0"),
+                  ("XWEAK VSS VSS VSSC ", "XWEAK VSS VSS LO_WEAK ", "VMETER_WEAK VSSC LO_WEAK 0")),
+}
+SHARES = """
+* SHARE OF EACH RAIL CARRIED BY THE MAIN DEVICE
+let up_main = i(v.xcol.xup.vmeter_main)[point]
+let up_weak = i(v.xcol.xup.vmeter_weak)[point]
+let lo_main = i(v.xcol.xlo.vmeter_main)[point]
+let lo_weak = i(v.xcol.xlo.vmeter_weak)[point]
+let upper_main_share = up_main / (up_main + up_weak) * 100
+let lower_main_share = lo_main / (lo_main + lo_weak) * 100
+echo "upper_main_share = $&upper_main_share"
+echo "lower_main_share = $&lower_main_share"
+"""
+
+
+def metered(cell, text):
+    for old, new, meter in METERS[cell]:
+        if text.count(old) != 1:
+            raise SystemExit(f"{old.strip()} not found once in {cell}")
+        text = text.replace(old, new).replace(".ends", f"{meter}\n.ends")
+    return text
+
+
 def deck(corner, weak_n, weak_p, main_p, main_n):
     process, vdd, temp = CORNERS[corner]
     hold = (ROOT / "benches" / "hold.sp").read_text().splitlines()
     body = [line for line in hold[1:] if not line.startswith(".include") and not line.startswith(".param vdd")]
-    body = "\n".join(body)
+    body = "\n".join(body).replace("* EVERY CELL AT ITS RAILS", SHARES + "\n* EVERY CELL AT ITS RAILS", 1)
     parts = [
         "switch study: hold bench with resized switches",
         f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}",
@@ -48,8 +78,8 @@ def deck(corner, weak_n, weak_p, main_p, main_n):
     ]
     for cell in ("bitcell", "precharge_write", "sense_amp"):
         parts.append((ROOT / "cells" / f"{cell}.spice").read_text())
-    parts.append(resized("svl_upper", {"XWEAK": weak_n, "XMAIN": main_p}))
-    parts.append(resized("svl_lower", {"XWEAK": weak_p, "XMAIN": main_n}))
+    parts.append(metered("svl_upper", resized("svl_upper", {"XWEAK": weak_n, "XMAIN": main_p})))
+    parts.append(metered("svl_lower", resized("svl_lower", {"XWEAK": weak_p, "XMAIN": main_n})))
     parts.append((ROOT / "cells" / "column.spice").read_text())
     parts.append(body)
     return "\n".join(parts) + "\n"
@@ -69,7 +99,7 @@ def run(case):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    missing = {"vddc", "vssc", "cell_v", "leak_pa_per_bit", "snm_mv"} - set(figures)
+    missing = {"vddc", "vssc", "cell_v", "leak_pa_per_bit", "snm_mv", "upper_main_share", "lower_main_share"} - set(figures)
     if result.returncode or snm.returncode or missing:
         raise RuntimeError(f"{corner} {sizes}: missing {sorted(missing)}\n{result.stdout[-1500:]}\n{snm.stderr}")
     return figures
@@ -95,11 +125,12 @@ def main():
     out = sys.stdout if args.out == "-" else open(args.out, "w", newline="")
     writer = csv.writer(out)
     writer.writerow(["corner", "weak_n", "weak_p", "main_p", "main_n", "vddc", "vssc", "cell_v",
-                     "leak_pa_per_bit", "snm_mv"])
+                     "leak_pa_per_bit", "snm_mv", "upper_main_pct", "lower_main_pct"])
     for (corner, sizes), figures in zip(cases, results):
         writer.writerow([corner] + ["/".join(f"{value:g}" for value in size) for size in sizes]
                         + [f"{figures[name]:.4f}" for name in ("vddc", "vssc", "cell_v")]
-                        + [f"{figures['leak_pa_per_bit']:.1f}", f"{figures['snm_mv']:.1f}"])
+                        + [f"{figures['leak_pa_per_bit']:.1f}", f"{figures['snm_mv']:.1f}"]
+                        + [f"{figures['upper_main_share']:.0f}", f"{figures['lower_main_share']:.0f}"])
 
 
 if __name__ == "__main__":
