@@ -53,8 +53,11 @@ periphery-standby: all
 COLUMN_GDS := build/layout/column.gds
 
 .PHONY: layout
+# The kit's PCell library writes its preprocessed modules under a fixed name in TMPDIR, so two
+# layout builds at once (planted faults) each get their own.
 layout:
-	$(PYTHON) layout/column.py --out $(COLUMN_GDS)
+	@scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON) layout/column.py --out $(COLUMN_GDS); \
+		status=$$?; rm -rf $$scratch; exit $$status
 
 # KIT RULES MEASURED BY OUR OWN SCRIPT (LU.b AND WIDE-METAL SPACING)
 .PHONY: rules
