@@ -16,13 +16,13 @@ COLUMN = ROOT / "cells" / "column.spice"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BITLINE_HOLD = "1meg"  # ohm, search runs; the bitline capacitance takes the kickback
 
-READ_STEP = 10e-12  # s
+READ_STEP = 20e-12  # s, splits within 0.4 mV of a 10 ps step
 READ_STOP = 6e-9
-SEARCH_STEP = 20e-12
+SEARCH_STEP = 20e-12  # a 40 ps step moved the threshold by 4 to 8 mV
 SEARCH_FIRE = 0.2e-9  # start of the sense enable ramp in a search run
 SEARCH_SETTLE = 3.5e-9  # s, from the end of the ramp; near its threshold the latch takes 2 ns at ss_cold
-SEARCH_SPAN = 0.150  # V either side of zero
-SEARCH_STEPS = 9
+SEARCH_SPAN = 0.100  # V either side of zero, 1.6 mV resolution
+SEARCH_STEPS = 7
 SUPPLY_TOLERANCE = 1e-3  # V
 COMMAND_TIMEOUT = 300  # s for one ngspice command
 

@@ -129,7 +129,7 @@ XRL5 RBL VSS VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 XRL6 RBL VSS VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 XRL7 RBL VSS VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 XRL8 RBL VSS VSS VSS sg13_lv_nmos w=0.15u l=0.2u
-XRIN VSS RBL VSS VSS sg13_lv_nmos w=2u l=0.5u            $ sense amplifier input gate, as on BL
+XRIN VSS RBL VSS VSS sg13_lv_nmos w=2u l=0.5u            $ 1.0 um2 of gate, above the 0.6 um2 sense input on BL, so SAE errs late
 CRBL RBL VSS 9f                                           $ wire estimate, bitline of 16 cells
 
 * SENSE ENABLE

@@ -127,6 +127,109 @@ Second review
        pending list.
      - signoff/pending (write_margin).
 
+Review of the first landing
+---------------------------
+
+The landed macro was read again, with short runs of one column or of the macro at one corner each. None
+of the plan's blocks changed. Figures named here come from the runs in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A control-mode ``meas`` keeps six digits, so a wake crossing 15 ms into the run read 30 ns at
+       every corner, whatever its true value between 30 and 40 ns.
+     - serious
+     - @L1@
+     - @L1COV@
+   * - L2
+     - 168 of the 1,024 scored pattern bits expected the value that Q already held, so a read that never
+       fired scored them right.
+     - serious
+     - @L2@
+     - @L2COV@
+   * - L3
+     - The sense offset search held both bitlines through 1 ohm, hiding their unequal kickback (12 to
+       15 mV toward a one).
+     - serious
+     - The search sets the bitlines through 1 Mohm, so their own capacitance takes the kickback, and holds
+       PRE_N high through 1 ohm so precharge is off while the clock stays low. SAE keeps its forced ramp at
+       the read's own slope.
+     - ``sense_margin_one`` and ``sense_margin_zero`` at five corners, on the extracted column.
+   * - L4
+     - The measurements written into the decks (wake, access, release order, power, sleep drift) had no
+       known-answer test.
+     - serious
+     - @L4@
+     - tests/test_deck_measurements.py, tests/test_column_read.py.
+   * - L5
+     - WLB fell only 37 to 90 ps before WL or WWL rose, an order that extracted wire on WLB can invert.
+     - serious
+     - access_timing has two more slow stages (0.6 / 0.25 um) ahead of the wordline enable. The read bench
+       prints ``wlb_to_wl_ns``, the smallest WLB-to-wordline time over every access, and the project's own
+       row ``wlb_before_wordline`` holds it above 0 at every corner on the extracted column.
+     - ``wlb_before_wordline`` row, read bench.
+   * - L6
+     - The main upper switch is 2.96 kohm at tt, not under 2 kohm, and VDDC drooped by a quarter of the
+       supply while precharge restored the bitlines.
+     - serious
+     - @L6@
+     - read bench ``vddc_droop_mv`` and ``vssc_lift_mv``, doc/switch_study.rst.
+   * - L7
+     - The standby figure left out the NI gate current that the wordline drivers feed on WLB.
+     - minor
+     - The reference column of the standby bench has its WLB on a source of its own, and its current per
+       bit is added to the array figure and taken from the periphery's. The hold bench does the same for
+       its column.
+     - standby bench ``wlb_gate_pa_per_bit``, tests/test_standby_check.py.
+   * - L8
+     - The standby figure held whatever data power-up left, by accident the leakiest.
+     - minor
+     - The bench counts the ones held by all 256 cells at the end of the sleep and fails unless the array
+       holds all zeros, the leakiest data at ff_hot.
+     - standby bench, tests/test_standby_check.py.
+   * - L9
+     - The standby figure is nominal, and mismatch raises the mean by about a tenth.
+     - minor
+     - The project's own row ``standby_leakage_mismatch_mean`` prints the mean of the column's standby
+       current over the hold bench's 100 draws at ff_hot, beside the nominal row.
+     - ``standby_leakage_mismatch_mean`` row.
+   * - L10
+     - Data taps to VDD and 0 put an all-zeros column at ff_hot on its metastable solution.
+     - minor
+     - The taps of the hold and standby benches pull to the column's own VDDC and VSSC, and a run fails when
+       any cell ends more than 50 mV from its rail.
+     - hold bench ``rail_error_mv``, standby bench ``reference_rail_error_mv``, tests/test_snm.py and
+       tests/test_standby_check.py.
+   * - L11
+     - The read bench dropped the only read that follows a write.
+     - minor
+     - @L11@
+     - read bench.
+   * - L12
+     - The sense bench included the schematic column directly and drove its inputs from ideal sources.
+     - minor
+     - The bench takes the column from the netlist that signoff gives it (the extraction, once drawn) and
+       drives CLK, GO, WE_Q, the address, D, SLP and SLP_N through kit buffers.
+     - sense rows, tests/test_sense.py.
+   * - L13
+     - Misstated sizes in comments and notes.
+     - minor
+     - The replica bitline's XRIN is described as 1.0 um2 against the 0.6 um2 sense input, and
+       doc/failures.rst names the 0.15 / 0.2 um read devices.
+     - reading.
+   * - L14
+     - signoff/pending missed CI time and area, and no rule script was named.
+     - minor
+     - @L14@
+     - signoff/pending, runs/bench_times.rst.
+
 Departures from the plan
 ------------------------
 

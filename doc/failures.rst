@@ -16,8 +16,10 @@ Longer NMOS leaks more
 
 On sg13_lv the NMOS off current rises with gate length up to about 0.6 um (0.087 nA at 0.13 um against
 0.67 nA at 0.3 um, 0.3 um wide, ff_hot, 0.6 V drain, 0.35 V reverse body bias). A cell and a weak NMOS
-follower drawn at 0.18 um leaked more than at 0.13 um. Every NMOS in the cell and the switches is now at
-0.13 um. PMOS devices behave as expected and the cell pull-ups use 0.4 um.
+follower drawn at 0.18 um leaked more than at 0.13 um. The cell's storage and loop-cut NMOS devices and the
+switch NMOS devices are now at 0.13 um. The read access device (XAR) and its copies in the reference stack
+are 0.15 / 0.2 um, because they set the bitline slope for the sense amplifier. PMOS devices behave as
+expected and the cell pull-ups use 0.4 um.
 
 Cells started metastable in the macro
 -------------------------------------
@@ -71,3 +73,37 @@ Whole-macro power-up in the standby bench
 The standby deck stopped with "Timestep too small" at the sleep flip-flop outputs during power-up, and an
 operating point at full supply left cells and latches metastable. It now ramps the supplies from 0 V and
 runs at reltol=1e-4.
+
+Bitlines without their wire
+---------------------------
+
+Once the column was drawn its schematic lost the estimated wire capacitance (LVS refuses ideal
+capacitors). Simulated that way, both bitlines of a read fell to 0 V within 0.3 ns and the read of a one
+failed, and the macro's read bench stopped on a timestep too small. The estimate was also far off: the
+drawn bitlines carry 33 to 34 fF of wire against the 9 fF estimated for a 45 um line, because the column is
+100 um tall and each bitline runs beside a supply rail. Every bench that holds the column now simulates its
+extraction, so the schematic column is no longer simulated on its own.
+
+Sense search hid the kickback
+-----------------------------
+
+The offset search of the sense bench held both bitlines through 1 ohm, which swallowed the unequal
+kickback of BL and BLB, and the threshold moved 12 to 15 mV once the lines floated. The search now sets the
+bitlines through 1 Mohm, so their own capacitance takes the kickback, and forces PRE_N high so precharge
+stays off while the clock is low. On the extracted column the search then found decisions near threshold
+that took 2 ns to resolve at ss_cold, past the end of the run, so the run now lasts 3.5 ns after the
+enable ramp.
+
+Unmatched sense amplifier wiring
+--------------------------------
+
+The first drawn sense amplifier routed its two latch halves differently (SET_N 14 fF against RESET_N 11 fF
+of wire). Its input offset then sat at +25 to +44 mV at every corner, a systematic share on top of the
+mismatch, and SAE to Q took 1 ns at ss_cold. The margins still hold with 100 mV to spare.
+
+Parallel PCell builds
+---------------------
+
+Two layout builds at once (the planted faults) stopped with a missing /tmp/bondpad_code_pre.py, because
+the kit's PCell library preprocesses its modules under one fixed name in TMPDIR. ``make layout`` now gives
+each build a scratch folder of its own.

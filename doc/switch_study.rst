@@ -18,7 +18,7 @@ Sizes
      - Reason
    * - svl_upper XMAIN (PMOS)
      - 2 / 0.4
-     - under 2 kohm on, and a quarter of the off current of a 0.13 um device
+     - 2.96 kohm on at tt (3.23 kohm at ss_cold), a quarter of the off current of a 0.13 um device
    * - svl_upper XWEAK (NMOS follower)
      - 0.15 / 0.13
      - the weakest NMOS of the kit, because a longer NMOS conducts more (reverse short-channel effect)
@@ -26,8 +26,8 @@ Sizes
      - 1.5 / 0.13
      - keeps VSSC near VSS during a read; its off current adds to the weak device at ff_hot
    * - svl_lower XWEAK (PMOS)
-     - 0.3 / 0.4
-     - sets the VSSC lift
+     - 0.15 / 4
+     - sets the VSSC lift, long for a larger lift at ff_hot (third attempt below)
 
 The cell itself is sized for leakage first: NMOS devices at 0.13 um (their shortest, least leaky length)
 and PMOS pull-ups at 0.15 / 0.4 um.
@@ -35,234 +35,92 @@ and PMOS pull-ups at 0.15 / 0.4 um.
 Operating points
 ----------------
 
-The table comes from ``make study`` (tools/switch_study.py, output runs/switch_study.csv). It runs the hold
-bench on one column at each corner with nominal devices, so it gives the settled rails, the VDDA current
-per bit of the column (cells, switches and bitlines) and the nominal hold SNM of cell 3 at those rails.
-These are schematic figures. The chosen sizes are the first row of each corner.
+``make study`` (tools/switch_study.py) runs the hold bench on one column with nominal devices for each set
+of switch sizes, and prints the settled rails, the column's standby current per bit (VDDA and the NI gates
+on WLB, cells, switches and bitlines, with alternating data) and the nominal hold SNM of cell 3 at those
+rails. Meters on the switch devices split each rail's current between the main and the weak device. These
+are schematic figures, with the column's schematic netlist.
+
+The chosen sizes, at each corner (runs/switch_study_3.csv):
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - weak N
-     - weak P
-     - main P
-     - main N
+   * - Corner
      - VDDC (V)
      - VSSC (V)
-     - cell (V)
-     - leakage (pA/bit)
+     - Cell (V)
+     - Current (pA/bit)
      - SNM (mV)
-   * - ff_hot
-     - 0.15/0.13
-     - 0.3/0.4
-     - 2/0.4
-     - 1.5/0.13
-     - 1.0767
-     - 0.2697
-     - 0.8070
-     - 180.0
-     - 317.7
-   * - ff_hot
-     - 0.15/0.13
-     - 0.3/0.4
-     - 2/0.4
-     - 1/0.13
-     - 1.0771
-     - 0.2757
-     - 0.8013
-     - 176.8
-     - 316.2
-   * - ff_hot
-     - 0.15/0.13
-     - 0.15/1
-     - 2/0.4
-     - 1.5/0.13
-     - 1.0793
-     - 0.2906
-     - 0.7888
-     - 169.6
-     - 312.8
-   * - ff_hot
-     - 0.15/0.13
-     - 0.15/1
-     - 2/0.4
-     - 1/0.13
-     - 1.0801
-     - 0.2975
-     - 0.7826
-     - 166.4
-     - 311.0
-   * - ss_cold
-     - 0.15/0.13
-     - 0.3/0.4
-     - 2/0.4
-     - 1.5/0.13
-     - 0.7697
-     - 0.2738
-     - 0.4959
-     - 0.1
-     - 213.5
-   * - ss_cold
-     - 0.15/0.13
-     - 0.3/0.4
-     - 2/0.4
-     - 1/0.13
-     - 0.7697
-     - 0.2740
-     - 0.4958
-     - 0.1
-     - 213.4
-   * - ss_cold
-     - 0.15/0.13
-     - 0.15/1
-     - 2/0.4
-     - 1.5/0.13
-     - 0.7704
-     - 0.3054
-     - 0.4650
-     - 0.1
-     - 198.0
-   * - ss_cold
-     - 0.15/0.13
-     - 0.15/1
-     - 2/0.4
-     - 1/0.13
-     - 0.7704
-     - 0.3056
-     - 0.4647
-     - 0.1
-     - 197.9
-   * - sf_cold
-     - 0.15/0.13
-     - 0.3/0.4
-     - 2/0.4
-     - 1.5/0.13
-     - 0.7731
-     - 0.2292
-     - 0.5439
-     - 0.8
-     - 224.5
-   * - sf_cold
-     - 0.15/0.13
-     - 0.3/0.4
-     - 2/0.4
-     - 1/0.13
-     - 0.7731
-     - 0.2294
-     - 0.5437
-     - 0.8
-     - 224.4
-   * - sf_cold
-     - 0.15/0.13
-     - 0.15/1
-     - 2/0.4
-     - 1.5/0.13
-     - 0.7737
-     - 0.2477
-     - 0.5260
-     - 0.8
-     - 214.7
-   * - sf_cold
-     - 0.15/0.13
-     - 0.15/1
-     - 2/0.4
-     - 1/0.13
-     - 0.7737
-     - 0.2479
-     - 0.5258
-     - 0.8
-     - 214.5
-   * - fs_hot
-     - 0.15/0.13
-     - 0.3/0.4
-     - 2/0.4
-     - 1.5/0.13
-     - 0.8647
-     - 0.2559
-     - 0.6087
-     - 46.0
-     - 237.3
-   * - fs_hot
-     - 0.15/0.13
-     - 0.3/0.4
-     - 2/0.4
-     - 1/0.13
-     - 0.8674
-     - 0.2712
-     - 0.5962
-     - 43.2
-     - 232.4
-   * - fs_hot
-     - 0.15/0.13
-     - 0.15/1
-     - 2/0.4
-     - 1.5/0.13
-     - 0.8694
-     - 0.2835
-     - 0.5859
-     - 41.0
-     - 228.2
-   * - fs_hot
-     - 0.15/0.13
-     - 0.15/1
-     - 2/0.4
-     - 1/0.13
-     - 0.8731
-     - 0.3062
-     - 0.5669
-     - 37.4
-     - 220.5
+     - Upper rail on main (%)
+     - Lower rail on main (%)
    * - tt
-     - 0.15/0.13
-     - 0.3/0.4
-     - 2/0.4
-     - 1.5/0.13
-     - 0.9557
-     - 0.2516
-     - 0.7041
-     - 3.0
-     - 307.0
-   * - tt
-     - 0.15/0.13
-     - 0.3/0.4
-     - 2/0.4
-     - 1/0.13
-     - 0.9561
-     - 0.2559
-     - 0.7002
-     - 3.0
-     - 305.3
-   * - tt
-     - 0.15/0.13
-     - 0.15/1
-     - 2/0.4
-     - 1.5/0.13
-     - 0.9574
-     - 0.2792
-     - 0.6783
-     - 2.8
-     - 295.3
-   * - tt
-     - 0.15/0.13
-     - 0.15/1
-     - 2/0.4
-     - 1/0.13
-     - 0.9586
-     - 0.2846
-     - 0.6740
-     - 2.8
-     - 293.3
+     - 0.960
+     - 0.302
+     - 0.658
+     - 3.4
+     - 286
+     - 20
+     - 48
+   * - ss_cold
+     - 0.771
+     - 0.326
+     - 0.445
+     - 0.2
+     - 188
+     - 4
+     - 3
+   * - ff_hot
+     - 1.083
+     - 0.319
+     - 0.764
+     - 165.2
+     - 305
+     - 26
+     - 49
+   * - sf_cold
+     - 0.774
+     - 0.269
+     - 0.506
+     - 0.9
+     - 204
+     - 10
+     - 3
+   * - fs_hot
+     - 0.872
+     - 0.300
+     - 0.573
+     - 39.2
+     - 223
+     - 15
+     - 89
 
-What we read from it:
+At ff_hot the main devices carry a quarter of the upper rail's current and half of the lower rail's, so
+they matter as much as the weak devices.
 
-- Leakage at ff_hot is set by the upper follower, whose drop stays near 0.24 V whatever the main devices
-  are. A longer weak PMOS or a smaller main NMOS saves under 10 % and costs 15 to 30 mV of SNM at ss_cold.
-- The cold corners settle at 0.46 to 0.54 V across the cell, with a nominal SNM near 200 mV, so the hold
-  margin under mismatch is not the binding side of the trade at these sizes.
-- Meeting the 150 pA stretch figure needs a larger drop on the upper switch at ff_hot. Two stacked
-  followers per switch would give it, which the published switch does, but that doubles the cold drop.
-  We keep one device per switch, as planned, and leave the stretch row open.
+Three attempts at the stretch figure
+------------------------------------
+
+The stretch asks for 150 pA/bit at ff_hot. The nominal column figure was 191.1 pA/bit before this study
+(the macro's standby figure 204 pA/bit with all zeros). Each attempt is one ``make study`` grid at ff_hot.
+
+1. Main devices' off current (runs/switch_study_1.csv). The main PMOS at 2 / 0.8, 2 / 1.5 or 1 / 0.4 um
+   saves 1 to 2 pA/bit. A longer main NMOS leaks more (1 / 2 um: 402 to 474 pA/bit, the reverse
+   short-channel effect again). A narrower main NMOS (0.8 um) and a longer weak PMOS (0.15 / 1 um) give
+   the best row, 172.6 pA/bit.
+2. Equal on-resistance (runs/switch_study_2.csv). The main PMOS at the same W/L but longer (4 / 0.8 and
+   7.5 / 1.5 um) leaks the same within 0.2 pA/bit, so its off current cannot be cut without raising its
+   on-resistance, which already lets VDDC droop during precharge. Long weak NMOS followers (1 and 2 um)
+   lift VDDC to 1.19 V and leak 212 to 226 pA/bit. The best row, 167.7 pA/bit, needs the narrower main
+   NMOS.
+3. Weak PMOS alone, at every corner (runs/switch_study_3.csv). A 0.15 / 4 um weak PMOS lifts VSSC by
+   50 mV more at ff_hot and gives 165.2 pA/bit, while the nominal SNM at ss_cold falls from 214 to
+   188 mV. The main devices stay as they were, so wake, read access and the active droop do not change.
+
+We took the third attempt: svl_lower's weak PMOS is now 0.15 / 4 um. The macro's standby figure went from
+204 to 172.5 pA/bit at ff_hot (standby bench, extracted column). The stretch stays missed with that best
+figure. The narrower main NMOS would save another 3 %, at the price of a larger VSSC lift during writes,
+and no size of the single follower per switch reaches 150 pA/bit.
 
 Changes from the published switch
 ---------------------------------
