@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/logic.mk
 
-.PHONY: all generated sim test pytest signoff study write-margin periphery-standby
+.PHONY: all generated sim test pytest signoff study write-margin periphery-standby dr8 crossings
 all: logic generated
 
 # GENERATED NETLISTS AND DECKS
@@ -13,6 +13,7 @@ generated:
 	$(PYTHON) cells/gen_levels.py
 	$(PYTHON) benches/host.py
 	git diff --exit-code -- cells/column.spice cells/pirstandbyram.spice cells/row_decoder.spice benches/pattern.sp benches/read.sp benches/power.sp \
+		benches/pattern_vectors.sp benches/read_vectors.sp benches/power_vectors.sp \
 		|| (echo "generated files differ from their generators"; exit 1)
 
 sim: all
@@ -63,3 +64,12 @@ layout:
 .PHONY: rules
 rules: layout
 	$(PYTHON) layout/rules.py $(COLUMN_GDS) --top column
+
+# RECORDED RUNS OUTSIDE CI
+dr8: all layout
+	mkdir -p runs
+	$(PYTHON) tools/dr8.py --corner ff_hot | tee runs/dr8_last.txt
+
+crossings: all layout
+	mkdir -p runs
+	tools/crossings.sh | tee runs/crossings.txt
