@@ -31,6 +31,7 @@ def numbers(path, count):
 
 
 def samples(path):
+    """(pass, index, bit): (Q held at the read's edge, Q read)."""
     values = {}
     try:
         text = Path(path).read_text()
@@ -41,53 +42,76 @@ def samples(path):
         if not fields:
             continue
         try:
-            if len(fields) != 4:
+            if len(fields) != 5:
                 raise ValueError
-            values[(fields[0], int(fields[1]), int(fields[2]))] = float(fields[3])
+            values[(fields[0], int(fields[1]), int(fields[2]))] = (float(fields[3]), float(fields[4]))
         except ValueError:
             raise BenchError(f"{path}:{number}: garbled line {line!r}")
     return values
 
 
+def level_is(level, bit, vdd):
+    """A level between 30 % and 70 % of the supply is neither bit."""
+    return level > 0.7 * vdd if bit else -0.05 * vdd < level < 0.3 * vdd
+
+
 def count_errors(schedule, values, vdd):
-    """Wrong bits per pass. A bit not sampled, or sampled between 30 % and 70 % of the supply, is wrong."""
+    """Wrong bits per pass, and proven bits.
+
+    A bit not sampled or undecided is wrong. A scored bit is proven when the schedule makes it change Q
+    and Q held the other value at the read's edge, so a read that never fired cannot pass for it.
+    """
     errors = {}
-    for name, index, _, expected in schedule.reads():
-        errors.setdefault(name, 0)
+    proven = 0
+    for read in schedule.reads():
+        errors.setdefault(read.name, 0)
         for bit in range(host.BITS):
-            level = values.get((name, index, bit))
-            want = (expected >> bit) & 1
-            if level is None or not (level > 0.7 * vdd if want else -0.05 * vdd < level < 0.3 * vdd):
-                errors[name] += 1
-    return errors
+            held, level = values.get((read.name, read.index, bit), (None, None))
+            want = (read.expected >> bit) & 1
+            if level is None or not level_is(level, want, vdd):
+                errors[read.name] += 1
+            if held is not None and (read.changing >> bit) & 1 and level_is(held, 1 - want, vdd):
+                proven += 1
+    return errors, proven
+
+
+def scored_bits(schedule):
+    return len(schedule.reads()) * host.BITS
 
 
 def pattern(folder, vdd):
-    errors = count_errors(host.pattern_host(), samples(folder / "q_samples.txt"), vdd)
+    schedule = host.pattern_host()
+    errors, proven = count_errors(schedule, samples(folder / "q_samples.txt"), vdd)
     drift_mv, reference_mv, cell_v = numbers(folder / "sleep.txt", 3)
     (wake_ns,) = numbers(folder / "wake.txt", 1)
     settled = drift_mv <= DRIFT_LIMIT_MV and reference_mv <= REFERENCE_LIMIT_MV
     if not settled:
         # retention and wake were judged at rails that had not reached standby
-        errors["wake"] = host.WORDS * host.BITS
+        errors["inverse"] = len([read for read in schedule.reads() if read.name == "inverse"]) * host.BITS
         wake_ns = UNMEASURED
-    result = {"errors": sum(errors.values())}
+    scored = scored_bits(schedule)
+    result = {"errors": sum(errors.values()) + scored - proven}
     result.update({f"errors_{name}": count for name, count in errors.items()})
-    result.update({"wake_ns": wake_ns, "sleep_cell_v": cell_v, "sleep_drift_mv": drift_mv,
-                   "sleep_reference_error_mv": reference_mv, "sleep_settled": int(settled)})
+    result.update({"proven_bits": proven, "scored_bits": scored, "wake_ns": wake_ns, "sleep_cell_v": cell_v,
+                   "sleep_drift_mv": drift_mv, "sleep_reference_error_mv": reference_mv,
+                   "sleep_settled": int(settled)})
     return result
 
 
 def read(folder, vdd):
-    errors = count_errors(host.read_host(), samples(folder / "q_samples.txt"), vdd)
-    access_ns, release_ns = numbers(folder / "read.txt", 2)
-    if sum(errors.values()) or access_ns <= 0:
+    schedule = host.read_host()
+    errors, proven = count_errors(schedule, samples(folder / "q_samples.txt"), vdd)
+    access_ns, release_ns, wordline_ns, droop_mv, lift_mv = numbers(folder / "read.txt", 5)
+    wrong = sum(errors.values()) + scored_bits(schedule) - proven
+    if wrong or access_ns <= 0:
         access_ns = UNMEASURED     # a wrong or missing Q has no access time
-    return {"access_ns": access_ns, "wwl_to_precharge_ns": release_ns, "errors": sum(errors.values())}
+    return {"access_ns": access_ns, "wwl_to_precharge_ns": release_ns, "wlb_to_wl_ns": wordline_ns,
+            "vddc_droop_mv": droop_mv, "vssc_lift_mv": lift_mv, "proven_bits": proven, "errors": wrong}
 
 
 def power(folder, vdd):
-    errors = count_errors(host.power_host(), samples(folder / "q_samples.txt"), vdd)
+    # the alternating words do not change every Q, so only wrong bits count here
+    errors, _ = count_errors(host.power_host(), samples(folder / "q_samples.txt"), vdd)
     total_uw, vdd_uw, vdda_uw = numbers(folder / "power.txt", 3)
     if sum(errors.values()) or total_uw <= 0:
         total_uw = UNMEASURED      # power of a macro that did not read back is not its active power

@@ -11,18 +11,25 @@ import macro_check  # noqa: E402
 VDD = 1.2
 
 
-def write_samples(folder, schedule, flips=(), drop=(), level=None):
+def write_samples(folder, schedule, flips=(), drop=(), level=None, stuck=()):
+    """Samples of a macro that reads right, except flipped, dropped or stuck bits.
+
+    A stuck bit is a read that never fired: Q still holds the previous read's value at the sample.
+    """
     lines = []
-    for name, index, _, expected in schedule.reads():
+    for read in schedule.reads():
         for bit in range(host.BITS):
-            key = (name, index, bit)
+            key = (read.name, read.index, bit)
             if key in drop:
                 continue
-            value = (expected >> bit) & 1
+            held = (read.previous >> bit) & 1
+            value = (read.expected >> bit) & 1
             if key in flips:
                 value ^= 1
+            if key in stuck:
+                value = held
             volts = level if level is not None and key in flips else value * VDD
-            lines.append(f"{name} {index} {bit} {volts}")
+            lines.append(f"{read.name} {read.index} {bit} {held * VDD} {volts}")
     (folder / "q_samples.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -38,14 +45,31 @@ def pattern_folder(tmp_path, drift="0.5", offset="3", wake="34.5", **samples):
 def test_clean_pattern_has_no_errors(tmp_path):
     result = macro_check.pattern(pattern_folder(tmp_path), VDD)
     assert result["errors"] == 0
+    assert result["errors_checker"] == 0 and result["errors_inverse"] == 0
+    assert result["proven_bits"] == result["scored_bits"] == 512
     assert result["wake_ns"] == pytest.approx(34.5)
     assert result["sleep_settled"] == 1
 
 
-def test_bit_count_of_the_pattern():
+def test_pattern_passes_and_bits():
     reads = host.pattern_host().reads()
-    assert len(reads) * host.BITS == 1024
-    assert {name for name, *_ in reads} == set(host.PASSES)
+    assert len(reads) * host.BITS == 512
+    assert {read.name for read in reads} == set(host.PASSES)
+    assert host.unproven_bits(host.pattern_host()) == 0
+
+
+def test_every_scored_read_changes_every_q():
+    for schedule in (host.pattern_host(), host.read_host()):
+        for read in schedule.reads():
+            assert read.changing == (1 << host.BITS) - 1, read
+
+
+def test_first_read_after_wake_times_the_wake():
+    schedule = host.pattern_host()
+    wake = schedule.marks["wake"]
+    first = [read for read in schedule.reads() if read.start > wake][0]
+    assert first.edge - wake == pytest.approx(30e-9)
+    assert first.name == "inverse" and first.index == 0
 
 
 def test_flipped_bits_land_in_their_pass(tmp_path):
@@ -54,38 +78,84 @@ def test_flipped_bits_land_in_their_pass(tmp_path):
     assert result["errors"] == 3
     assert result["errors_checker"] == 1
     assert result["errors_inverse"] == 2
-    assert result["errors_unique"] == 0
 
 
 def test_missing_and_undecided_bits_are_errors(tmp_path):
-    folder = pattern_folder(tmp_path, drop={("wake", 0, 0)})
-    assert macro_check.pattern(folder, VDD)["errors_wake"] == 1
-    folder = pattern_folder(tmp_path, flips={("unique", 1, 1)}, level=0.5 * VDD)
-    assert macro_check.pattern(folder, VDD)["errors_unique"] == 1
+    folder = pattern_folder(tmp_path, drop={("inverse", 0, 0)})
+    result = macro_check.pattern(folder, VDD)
+    assert result["errors_inverse"] == 1 and result["proven_bits"] == 511 and result["errors"] == 2
+    folder = pattern_folder(tmp_path, flips={("checker", 1, 1)}, level=0.5 * VDD)
+    assert macro_check.pattern(folder, VDD)["errors_checker"] == 1
 
 
-def test_unique_words_catch_a_lost_address_bit():
-    words = [host.unique(word) for word in range(host.WORDS)]
-    assert len(set(words)) == host.WORDS
-    for bit in range(4):
-        aliased = [host.unique(word & ~(1 << bit)) for word in range(host.WORDS)]
-        assert aliased != words
+def test_read_that_never_fired_is_unproven(tmp_path):
+    # the stuck bits still read right when Q happens to hold the expected value
+    schedule = host.pattern_host()
+    read = schedule.reads()[5]
+    folder = tmp_path
+    write_samples(folder, schedule, stuck={(read.name, read.index, bit) for bit in range(host.BITS)})
+    (folder / "sleep.txt").write_text("0.5 3 0.52\n")
+    (folder / "wake.txt").write_text("34.5\n")
+    result = macro_check.pattern(folder, VDD)
+    assert result["errors_checker"] == 16
+    lines = (folder / "q_samples.txt").read_text().splitlines()
+    held_right = [line for line in lines if not line.startswith(f"{read.name} {read.index} ")]
+    # a Q that held the expected value at the edge proves nothing, so it counts as an error
+    fake = [f"{read.name} {read.index} {bit} {((read.expected >> bit) & 1) * VDD} {((read.expected >> bit) & 1) * VDD}"
+            for bit in range(host.BITS)]
+    (folder / "q_samples.txt").write_text("\n".join(held_right + fake) + "\n")
+    result = macro_check.pattern(folder, VDD)
+    assert result["errors_checker"] == 0
+    assert result["proven_bits"] == 496 and result["errors"] == 16
 
 
-def test_unsettled_sleep_fails_the_wake_pass(tmp_path):
+def march_memory(schedule, alias):
+    """Words read back by a macro whose decoder maps each address through alias, Q held between reads."""
+    rows = {}
+    q = schedule.power_up_q
+    observed = []
+    for cycle in schedule.cycles:
+        if cycle.ce and cycle.we:
+            rows[alias(cycle.address)] = cycle.data
+        elif cycle.ce:
+            q = rows.get(alias(cycle.address), q)
+            if cycle.read[0]:
+                observed.append((cycle.read[1], q))
+    return observed
+
+
+@pytest.mark.parametrize("bit", range(4))
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_march_catches_a_stuck_address_bit(bit, stuck):
+    def alias(address):
+        return address | (1 << bit) if stuck else address & ~(1 << bit)
+    observed = march_memory(host.pattern_host(), alias)
+    assert any(expected != word for expected, word in observed)
+    assert all(expected == word for expected, word in march_memory(host.pattern_host(), lambda address: address))
+
+
+def test_unsettled_sleep_fails_the_inverse_pass(tmp_path):
     result = macro_check.pattern(pattern_folder(tmp_path, drift="2.5"), VDD)
-    assert result["errors_wake"] == 256 and result["wake_ns"] == macro_check.UNMEASURED
+    assert result["errors_inverse"] == 256 and result["wake_ns"] == macro_check.UNMEASURED
     result = macro_check.pattern(pattern_folder(tmp_path, offset="25"), VDD)
     assert result["sleep_settled"] == 0 and result["errors"] == 256
 
 
 def test_read_bench_figures(tmp_path):
     write_samples(tmp_path, host.read_host())
-    (tmp_path / "read.txt").write_text("3.1 0.8\n")
+    (tmp_path / "read.txt").write_text("3.1 0.8 0.04 120.5 8.2\n")
     result = macro_check.read(tmp_path, VDD)
-    assert result == {"access_ns": 3.1, "wwl_to_precharge_ns": 0.8, "errors": 0}
+    assert result == {"access_ns": 3.1, "wwl_to_precharge_ns": 0.8, "wlb_to_wl_ns": 0.04, "vddc_droop_mv": 120.5,
+                      "vssc_lift_mv": 8.2, "proven_bits": 48, "errors": 0}
     write_samples(tmp_path, host.read_host(), flips={("one", 0, 4)})
     assert macro_check.read(tmp_path, VDD)["access_ns"] == macro_check.UNMEASURED
+
+
+def test_read_bench_measures_the_read_after_a_write():
+    schedule = host.read_host()
+    first = schedule.reads()[0]
+    before = [cycle for cycle in schedule.cycles if cycle.start == first.start - host.PERIOD][0]
+    assert before.ce and before.we and before.data == first.expected ^ 0xFFFF
 
 
 def test_power_bench_figures(tmp_path):
@@ -105,7 +175,15 @@ def test_garbled_sample_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     folder = pattern_folder(tmp_path)
     with open(folder / "q_samples.txt", "a") as handle:
-        handle.write("wake 3 x 1.2\n")
+        handle.write("inverse 3 x 0 1.2\n")
+    assert macro_check.main(["pattern", str(folder)]) == 1
+
+
+def test_old_sample_format_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    folder = pattern_folder(tmp_path)
+    with open(folder / "q_samples.txt", "a") as handle:
+        handle.write("inverse 3 1 1.2\n")
     assert macro_check.main(["pattern", str(folder)]) == 1
 
 
@@ -116,3 +194,10 @@ def test_short_sleep_file_fails(tmp_path, monkeypatch):
     assert macro_check.main(["pattern", str(folder)]) == 1
     (folder / "sleep.txt").write_text("0.5 3 0.52\n")
     assert macro_check.main(["pattern", str(folder)]) == 0
+
+
+def test_short_read_file_fails(tmp_path, monkeypatch):
+    write_samples(tmp_path, host.read_host())
+    (tmp_path / "read.txt").write_text("3.1 0.8\n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert macro_check.main(["read", str(tmp_path)]) == 1

@@ -70,6 +70,9 @@ def deck(corner, weak_n, weak_p, main_p, main_n):
     hold = (ROOT / "benches" / "hold.sp").read_text().splitlines()
     body = [line for line in hold[1:] if not line.startswith(".include") and not line.startswith(".param vdd")]
     body = "\n".join(body).replace("* EVERY CELL AT ITS RAILS", SHARES + "\n* EVERY CELL AT ITS RAILS", 1)
+
+    # the hold bench probes the extracted column's flat names, the study simulates the schematic column
+    body = re.sub(r"\bxcol\.(xc\d+|xc\{\$row\}|xsa)_(\w+)", r"xcol.\1.\2", body)
     parts = [
         "switch study: hold bench with resized switches",
         f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}",
