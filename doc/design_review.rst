@@ -39,7 +39,7 @@ Plan review
    * - DR4
      - Cold rails settle in milliseconds and a short sleep passes silently.
      - serious
-     - The pattern bench sleeps 15 ms with a 2 us maximum step and reports VDDC - VSSC of column 0, its
+     - The pattern bench sleeps 10 ms with a 2 us maximum step and reports VDDC - VSSC of column 0, its
        drift over the last tenth of the sleep and its distance from a standby reference column. The wake
        pass counts as failed when the drift exceeds 2 mV or the distance 20 mV.
      - pattern bench figures ``sleep_drift_mv``, ``sleep_reference_error_mv``, ``sleep_settled``;
@@ -47,8 +47,8 @@ Plan review
    * - DR5
      - The longest run is larger than planned and CI time is at risk.
      - serious
-     - Q drives one kit buffer input with 5 fF of wire. The sleep uses a 2 us maximum step, KLU and gear.
-       Bench times are recorded.
+     - Q drives one kit buffer input with 5 fF of wire. The sleep uses a 2 us maximum step and KLU. The
+       pattern runs 72 cycles in march order instead of about 120. Bench times are recorded.
      - runs/bench_times.rst and CI wall time.
    * - DR6
      - Sense rows with samples but no corners would run at tt only.
@@ -63,9 +63,12 @@ Plan review
    * - DR8
      - A read wordline held through a clock stopped high lets the floating storage node drift.
      - minor
-     - The read wordline closes after the sense amplifier fires (DONE latch in access_timing). CLK may be
-       stopped only low.
-     - not yet run: the recorded run with a 1 us high phase at ff_hot is on the pending list.
+     - The read wordline closes after the sense amplifier fires (DONE latch in access_timing), and ROWEN
+       follows the same gated window, so WLB rises and NI turns on again while the clock stays high.
+       CLK may still be stopped only low.
+     - ``make dr8`` at ff_hot, runs/dr8.txt: wordlines stay below 0.2 mV, WLB stays at 1.32 V, the stored
+       zero drifts 0.5 mV in 1 us (105 mV before ROWEN followed the gated window), Q moves 0.24 mV, and
+       the next two reads are right.
    * - DR9
      - The hold budget left out the switches' own mismatch.
      - minor
@@ -74,8 +77,8 @@ Plan review
    * - DR10
      - The pattern bench expected 512 bits but read 768.
      - minor
-     - The pattern bench now reads 1024 bits in four passes (a unique-word pass was added, see R1 below).
-       A bit not read counts as an error. Errors are printed per pass.
+     - The pattern bench scores 512 bits in two passes of a march (see R1 and L2). A bit not read, or
+       one whose Q did not change, counts as an error. Errors are printed per pass.
      - pattern bench, tests/test_macro_check.py.
    * - DR11
      - The split was asymmetric and the reference mismatch was left out.
@@ -110,10 +113,12 @@ Second review
    * - R1
      - A checkerboard depends on A0 alone, so a decoder that ignores A1 to A3 passes every row.
      - serious
-     - The pattern bench starts with a pass that writes a different word to each of the 16 addresses
-       (word ``a`` holds ``a * 0x1111 ^ 0x5A5A``) and reads all of them back. Its wrong bits count in
-       ``pattern.errors``.
-     - pattern bench ``errors_unique``, tests/test_macro_check.py.
+     - The first fix added a pass of 16 different words. The march order that replaced it (ascending
+       write, ascending read and write of the inverse, descending read) finds the same faults without a
+       pass of its own: a row that answers for another address is read after its alias was overwritten,
+       in one direction or the other.
+     - ``pattern`` rows; tests/test_macro_check.py runs the schedule on a model memory with each address
+       bit stuck at 0 and at 1, and every case fails.
    * - R2
      - A straight leakage ramp that has lost under 20 mV passes the 2 mV drift check.
      - serious
@@ -123,9 +128,11 @@ Second review
    * - R3
      - No bench checks that a mismatched cell can be written at sf_cold.
      - serious
-     - Not built yet. A recorded make target for the write margin over 100 samples at sf_cold is on the
-       pending list.
-     - signoff/pending (write_margin).
+     - The write-margin bench lowers the wordline of a 5 ns write until the cell no longer flips, for
+       each value, and the project's own rows hold the margin's mean less three sigma above 0 at sf_cold
+       over 100 samples. ``make write-margin`` records the run.
+     - ``write_margin_zero`` and ``write_margin_one`` rows; runs/write_margin.txt: 304.8 mV and 375.1 mV
+       (mean 364.5 and 432.6 mV, sigma 19.9 and 19.2 mV, schematic cell).
 
 Review of the first landing
 ---------------------------
@@ -146,14 +153,21 @@ of the plan's blocks changed. Figures named here come from the runs in the last 
      - A control-mode ``meas`` keeps six digits, so a wake crossing 15 ms into the run read 30 ns at
        every corner, whatever its true value between 30 and 40 ns.
      - serious
-     - @L1@
-     - @L1COV@
+     - The wake interval is formed inside one meas, from W0 to each Q crossing of the first read after
+       wake, and the worst of the 16 bits is kept. Access, release and wordline times are single-meas
+       intervals too.
+     - ``wake`` row; tests/test_deck_measurements.py (a Q edge 32 ns after W0 behind a 15 ms stop reads
+       32.0 ns).
    * - L2
      - 168 of the 1,024 scored pattern bits expected the value that Q already held, so a read that never
        fired scored them right.
      - serious
-     - @L2@
-     - @L2COV@
+     - The pattern runs in march order: ascending write of the checkerboard, one unscored read, ascending
+       read and write of the inverse, sleep, descending read of the inverse. Each of its 512 scored bits
+       changes Q. Q is also sampled at each read's rising edge, and a bit counts as proven only if it held
+       the other value there. Unproven bits count as errors and ``proven_bits`` is printed.
+     - ``pattern`` rows, ``pattern.proven_bits``; tests/test_macro_check.py, including a model memory
+       with each address bit stuck, which the march must fail.
    * - L3
      - The sense offset search held both bitlines through 1 ohm, hiding their unequal kickback (12 to
        15 mV toward a one).
@@ -166,7 +180,9 @@ of the plan's blocks changed. Figures named here come from the runs in the last 
      - The measurements written into the decks (wake, access, release order, power, sleep drift) had no
        known-answer test.
      - serious
-     - @L4@
+     - The measurement lines of the decks are made by functions of benches/host.py, which a pytest runs
+       in ngspice on PWL stand-ins with known answers, unequal values in both orders and a swapped edge.
+       The column bench and the clock-high run have the same kind of test.
      - tests/test_deck_measurements.py, tests/test_column_read.py.
    * - L5
      - WLB fell only 37 to 90 ps before WL or WWL rose, an order that extracted wire on WLB can invert.
@@ -179,7 +195,12 @@ of the plan's blocks changed. Figures named here come from the runs in the last 
      - The main upper switch is 2.96 kohm at tt, not under 2 kohm, and VDDC drooped by a quarter of the
        supply while precharge restored the bitlines.
      - serious
-     - @L6@
+     - The read bench prints the worst VDDC droop and VSSC lift of the 16 columns over its accesses: 265 and
+       104 mV at tt, 191 and 81 mV at ss_cold (read bench, extracted column). The switch study now splits
+       each rail's standby current between the main and the weak device, and the svl_upper comment gives
+       3 kohm. A 4 um main PMOS would cost 1.8 % of the standby current at ff_hot (study, schematic column)
+       for about half the droop. It was not drawn in this round, because no row misses with the present
+       droop.
      - read bench ``vddc_droop_mv`` and ``vssc_lift_mv``, doc/switch_study.rst.
    * - L7
      - The standby figure left out the NI gate current that the wordline drivers feed on WLB.
@@ -210,7 +231,7 @@ of the plan's blocks changed. Figures named here come from the runs in the last 
    * - L11
      - The read bench dropped the only read that follows a write.
      - minor
-     - @L11@
+     - Every read is timed. The first read follows a write of the opposite word.
      - read bench.
    * - L12
      - The sense bench included the schematic column directly and drove its inputs from ideal sources.
@@ -227,7 +248,9 @@ of the plan's blocks changed. Figures named here come from the runs in the last 
    * - L14
      - signoff/pending missed CI time and area, and no rule script was named.
      - minor
-     - @L14@
+     - signoff/pending names what is still open, the CI time where it misses its aim among them. The drawn
+       column's area is a figure of signoff/column.toml (``column.area_um2``) and is quoted in the README.
+       ``make rules`` runs layout/rules.py (LU.b and the wide-metal spacing) on the drawn column in CI.
      - signoff/pending, runs/bench_times.rst.
 
 Departures from the plan
