@@ -385,6 +385,18 @@ def wordline_lines(accesses):
     return lines + ["let wlb_to_wl_ns = wordline_least * 1e9"]
 
 
+def closing_lines(accesses):
+    """precharge_to_wlb_ns: PRE_N falling to WLB of the accessed row rising, smallest over every access."""
+    lines = ["let closing_least = 1"]
+    for cycle in accesses:
+        edge = cycle.start + PERIOD / 2
+        lines += ["let closing = -1",
+                  f"meas tran closing trig v(xdut.pre_n) val=$&half fall=1 td={ns(edge)}"
+                  f" targ v(xdut.wlb{cycle.address}) val=$&half rise=1 td={ns(edge)}",
+                  smaller("closing_least", "closing")]
+    return lines + ["let precharge_to_wlb_ns = closing_least * 1e9"]
+
+
 def rail_lines(start, stop):
     """vddc_droop_mv and vssc_lift_mv: largest excursion of every column's cell rails."""
     return ["let droop_worst = 0",
@@ -477,8 +489,10 @@ def read_deck():
     lines += ["", "* ACCESS, RISING CLK TO EVERY Q AT HALF SUPPLY"] + access_lines(host.reads())
     lines += ["", "* WRITE RELEASE ORDER, WWL FALLS BEFORE PRECHARGE STARTS"] + release_lines(host.writes())
     lines += ["", "* READ ISOLATION, WLB FALLS BEFORE THE ROW'S WORDLINES RISE"] + wordline_lines(accesses)
+    lines += ["", "* ACCESS END, WLB RISES AFTER PRECHARGE HAS STARTED"] + closing_lines(accesses)
     lines += ["", "* CELL RAILS DURING THE ACCESSES"] + rail_lines(accesses[0].start, host.time)
-    lines += ['echo "$&access_ns $&release_ns $&wlb_to_wl_ns $&vddc_droop_mv $&vssc_lift_mv" > read.txt',
+    lines += ['echo "$&access_ns $&release_ns $&wlb_to_wl_ns $&vddc_droop_mv $&vssc_lift_mv'
+              ' $&precharge_to_wlb_ns" > read.txt',
               "", "* READ SAMPLES"]
     lines += sample_lines(host.reads(), "q_samples.txt")
     lines += [".endc", ".end"]

@@ -101,12 +101,13 @@ def pattern(folder, vdd):
 def read(folder, vdd):
     schedule = host.read_host()
     errors, proven = count_errors(schedule, samples(folder / "q_samples.txt"), vdd)
-    access_ns, release_ns, wordline_ns, droop_mv, lift_mv = numbers(folder / "read.txt", 5)
+    access_ns, release_ns, wordline_ns, droop_mv, lift_mv, closing_ns = numbers(folder / "read.txt", 6)
     wrong = sum(errors.values()) + scored_bits(schedule) - proven
     if wrong or access_ns <= 0:
         access_ns = UNMEASURED     # a wrong or missing Q has no access time
     return {"access_ns": access_ns, "wwl_to_precharge_ns": release_ns, "wlb_to_wl_ns": wordline_ns,
-            "vddc_droop_mv": droop_mv, "vssc_lift_mv": lift_mv, "proven_bits": proven, "errors": wrong}
+            "vddc_droop_mv": droop_mv, "vssc_lift_mv": lift_mv, "precharge_to_wlb_ns": closing_ns,
+            "proven_bits": proven, "errors": wrong}
 
 
 def power(folder, vdd):

@@ -44,13 +44,18 @@ XPG2 ENG RDONE PG1 VDD sg13_lv_pmos w=0.8u l=0.13u
 XNG1 ENG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XNG2 ENG RDONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* ROW ENABLE, OPENS WITH THE WINDOW AND CLOSES AFTER PRECHARGE HAS STARTED
-* It follows the gated window, so a finished read lets WLB rise even while the clock stays high.
-* From the plain window, NI stayed off for the whole high phase and a stored zero drifted 105 mV in
-* 1 us at ff_hot.
-XPO1 PO1 ENG VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+* ROW ENABLE, OPENS WITH THE WINDOW, CLOSES WITH A FINISHED READ ONCE THE REPLICA ROW HAS FALLEN
+* ROWEN = WDDD | (EN & !RDONE) in one gate, so it opens straight from EN and WLB keeps its lead over WL.
+* A finished read lets WLB rise even while the clock stays high. With the plain window, NI stayed off for
+* the whole high phase and a stored zero drifted 105 mV in 1 us at ff_hot. ROWEN can fall just ahead of
+* PRE_N at ff_hot; WLB still rises after precharge has started because of the decoder's delay.
+XPRD RDONEB RDONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNRD RDONEB RDONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPO1 PO1 EN VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XPO1B PO1 RDONEB VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XPO2 ROWENB WDDD PO1 VDD sg13_lv_pmos w=0.8u l=0.13u
-XNO1 ROWENB ENG VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNO1 ROWENB EN NO1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNO1B NO1 RDONEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XNO2 ROWENB WDDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPO3 ROWEN ROWENB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNO3 ROWEN ROWENB VSS VSS sg13_lv_nmos w=0.6u l=0.13u

@@ -107,3 +107,12 @@ Parallel PCell builds
 Two layout builds at once (the planted faults) stopped with a missing /tmp/bondpad_code_pre.py, because
 the kit's PCell library preprocesses its modules under one fixed name in TMPDIR. ``make layout`` now gives
 each build a scratch folder of its own.
+
+A weaker lower follower did not settle
+--------------------------------------
+
+To reach the standby stretch figure the lower weak PMOS was made 0.15 / 4 um, twenty times weaker than
+0.3 / 0.4 um. The standby figure at ff_hot fell by 16 %, but at ss_cold VSSC then rose so slowly that the
+pattern bench's 10 ms sleep ended with the cell voltage 83 mV above its operating point and still falling
+19 mV per millisecond, and the wake pass failed. The weak PMOS is back at 0.3 / 0.4 um. A switch's
+settling time at the cold corners bounds how weak its follower can be.

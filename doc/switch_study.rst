@@ -26,8 +26,8 @@ Sizes
      - 1.5 / 0.13
      - keeps VSSC near VSS during a read; its off current adds to the weak device at ff_hot
    * - svl_lower XWEAK (PMOS)
-     - 0.15 / 4
-     - sets the VSSC lift, long for a larger lift at ff_hot (third attempt below)
+     - 0.3 / 0.4
+     - sets the VSSC lift; the weaker 0.15 / 4 um of the third attempt below settles too slowly at ss_cold
 
 The cell itself is sized for leakage first: NMOS devices at 0.13 um (their shortest, least leaky length)
 and PMOS pull-ups at 0.15 / 0.4 um.
@@ -41,7 +41,7 @@ on WLB, cells, switches and bitlines, with alternating data) and the nominal hol
 rails. Meters on the switch devices split each rail's current between the main and the weak device. These
 are schematic figures, with the column's schematic netlist.
 
-The chosen sizes, at each corner (runs/switch_study_3.csv):
+The chosen sizes, at each corner (runs/switch_study_3.csv, weak PMOS 0.3 / 0.4 um):
 
 .. list-table::
    :header-rows: 1
@@ -55,48 +55,48 @@ The chosen sizes, at each corner (runs/switch_study_3.csv):
      - Upper rail on main (%)
      - Lower rail on main (%)
    * - tt
-     - 0.960
-     - 0.302
-     - 0.658
-     - 3.4
-     - 286
-     - 20
-     - 48
+     - 0.956
+     - 0.252
+     - 0.704
+     - 4.1
+     - 307
+     - 18
+     - 33
    * - ss_cold
-     - 0.771
-     - 0.326
-     - 0.445
+     - 0.770
+     - 0.274
+     - 0.496
      - 0.2
-     - 188
+     - 214
      - 4
-     - 3
+     - 2
    * - ff_hot
-     - 1.083
-     - 0.319
-     - 0.764
-     - 165.2
-     - 305
-     - 26
-     - 49
+     - 1.077
+     - 0.270
+     - 0.807
+     - 191.1
+     - 318
+     - 22
+     - 38
    * - sf_cold
-     - 0.774
-     - 0.269
-     - 0.506
-     - 0.9
-     - 204
-     - 10
-     - 3
+     - 0.773
+     - 0.229
+     - 0.544
+     - 1.0
+     - 225
+     - 9
+     - 2
    * - fs_hot
-     - 0.872
-     - 0.300
-     - 0.573
-     - 39.2
-     - 223
-     - 15
-     - 89
+     - 0.865
+     - 0.256
+     - 0.609
+     - 47.2
+     - 237
+     - 12
+     - 68
 
-At ff_hot the main devices carry a quarter of the upper rail's current and half of the lower rail's, so
-they matter as much as the weak devices.
+At ff_hot the main devices carry a fifth of the upper rail's current and two fifths of the lower rail's,
+so they matter as much as the weak devices.
 
 Three attempts at the stretch figure
 ------------------------------------
@@ -117,10 +117,20 @@ The stretch asks for 150 pA/bit at ff_hot. The nominal column figure was 191.1 p
    50 mV more at ff_hot and gives 165.2 pA/bit, while the nominal SNM at ss_cold falls from 214 to
    188 mV. The main devices stay as they were, so wake, read access and the active droop do not change.
 
-We took the third attempt: svl_lower's weak PMOS is now 0.15 / 4 um. The macro's standby figure went from
-204 to 172.5 pA/bit at ff_hot (standby bench, extracted column). The stretch stays missed with that best
-figure. The narrower main NMOS would save another 3 %, at the price of a larger VSSC lift during writes,
-and no size of the single follower per switch reaches 150 pA/bit.
+The third attempt failed on settling. With the 0.15 / 4 um weak PMOS the macro's standby figure fell
+from 204 to 172.5 pA/bit at ff_hot (standby bench, extracted column), but the lower rail then settles
+through a device twenty times weaker. In the pattern bench at ss_cold the cell voltage still fell by
+19.3 mV over the last tenth of the 10 ms sleep and ended 83 mV above its operating point (pattern bench,
+ss_cold, extracted column), so the wake pass failed. The sleep would have to last several times longer,
+which the bench cannot afford. We went back to 0.3 / 0.4 um, and the stretch stays missed with the
+figure of the standby row (README). The narrower main NMOS would save about 3 %, at the price of a larger
+VSSC lift during writes, and no size of the single follower per switch that settles within the sleep
+reaches 150 pA/bit.
+
+A wider main PMOS trades the other way. At 4 / 0.4 um it carries almost half of the upper rail's
+standby current and costs 1.8 % at ff_hot (168.1 against 165.2 pA/bit with the third attempt's weak
+PMOS, schematic column), while it would roughly halve the VDDC droop during precharge (265 mV at tt,
+read bench, extracted column). It was not drawn, because no row misses with the present droop.
 
 Changes from the published switch
 ---------------------------------

@@ -176,6 +176,38 @@ def test_wordline_of_a_write_includes_the_write_wordline(tmp_path):
     assert wordline_ns == pytest.approx(-0.060, abs=0.002)
 
 
+def closing_sources(cycles, lags_ps, stop):
+    """PRE_N falls 14 ns into each cycle, and WLB of the row rises lags_ps later, after a fall at 10.5 ns."""
+    points = [(0, 0)]
+    sources = []
+    for cycle, lag in zip(cycles, lags_ps):
+        start = cycle.start + 10.3 * NS
+        fall = cycle.start + 14 * NS
+        points += [(start, 0), (start + 0.1 * NS, VDD), (fall - 50e-12, VDD), (fall + 50e-12, 0)]
+        rise = fall + lag * 1e-12
+        wlb_fall = cycle.start + 10.5 * NS
+        sources.append(source(f"xdut.wlb{cycle.address}", [(0, VDD), (wlb_fall, VDD), (wlb_fall + 0.1 * NS, 0),
+                                                            (rise - 50e-12, 0), (rise + 50e-12, VDD), (stop, VDD)]))
+    return [source("xdut.pre_n", points + [(stop, 0)])] + sources
+
+
+@pytest.mark.parametrize("lags", [(300, 700), (700, 300)])
+def test_closing_takes_the_smaller_access(tmp_path, lags):
+    cycles = [host.Cycle(start=60 * NS, ce=1, address=3), host.Cycle(start=80 * NS, ce=1, address=12)]
+    stop = 120 * NS
+    sources = closing_sources(cycles, lags, stop)
+    (closing_ns,) = run(tmp_path, sources, host.closing_lines(cycles), stop, ["precharge_to_wlb_ns"], "100n")
+    assert closing_ns == pytest.approx(0.300, abs=0.002)
+
+
+def test_wlb_before_precharge_reads_negative(tmp_path):
+    cycles = [host.Cycle(start=60 * NS, ce=1, address=7)]
+    stop = 100 * NS
+    sources = closing_sources(cycles, [-200], stop)
+    (closing_ns,) = run(tmp_path, sources, host.closing_lines(cycles), stop, ["precharge_to_wlb_ns"], "100n")
+    assert closing_ns == pytest.approx(-0.200, abs=0.002)
+
+
 # CELL RAILS
 
 @pytest.mark.parametrize("columns", [(3, 7), (7, 3)])

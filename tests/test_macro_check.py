@@ -143,10 +143,10 @@ def test_unsettled_sleep_fails_the_inverse_pass(tmp_path):
 
 def test_read_bench_figures(tmp_path):
     write_samples(tmp_path, host.read_host())
-    (tmp_path / "read.txt").write_text("3.1 0.8 0.04 120.5 8.2\n")
+    (tmp_path / "read.txt").write_text("3.1 0.8 0.04 120.5 8.2 0.35\n")
     result = macro_check.read(tmp_path, VDD)
     assert result == {"access_ns": 3.1, "wwl_to_precharge_ns": 0.8, "wlb_to_wl_ns": 0.04, "vddc_droop_mv": 120.5,
-                      "vssc_lift_mv": 8.2, "proven_bits": 48, "errors": 0}
+                      "vssc_lift_mv": 8.2, "precharge_to_wlb_ns": 0.35, "proven_bits": 48, "errors": 0}
     write_samples(tmp_path, host.read_host(), flips={("one", 0, 4)})
     assert macro_check.read(tmp_path, VDD)["access_ns"] == macro_check.UNMEASURED
 

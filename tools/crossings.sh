@@ -20,11 +20,15 @@ status=0
 for bench in $BENCHES; do
     config=signoff/pirstandbyram.toml
     [ "$bench" = column_read ] && config=signoff/column.toml
+
+    # benches whose rows take mismatch samples run two of them, the others run nominal
+    samples=0
+    case $bench in hold|sense|write_margin) samples=2 ;; esac
     for crossing in "${CROSSINGS[@]}"; do
         read -r name corner moves <<< "$crossing"
         echo "== $bench at $name ($corner $moves)"
         # shellcheck disable=SC2086
-        $SIGNOFF sim "$config" "$bench" --corner "$corner" $moves --samples 2 -j 2 --out "$OUT/$bench-$name" \
+        $SIGNOFF sim "$config" "$bench" --corner "$corner" $moves --samples "$samples" -j 2 --out "$OUT/$bench-$name" \
             | grep -v "^Not a sign-off" || status=1
     done
 done

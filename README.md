@@ -31,53 +31,75 @@ picoamperes per bit on fast, hot silicon and wakes for a read within 40 ns.
 ```
 
 One word is one row, so there is no column multiplexer. Each column carries its own switches and virtual
-rails. The design notes are in doc/: the switch study (doc/switch_study.rst), the design review
-(doc/design_review.rst) and the failures met on the way (doc/failures.rst).
+rails. One column is drawn (layout/column.py, the kit's PCells placed by a short script) and every bench
+that holds it simulates its extraction. The design notes are in doc/: the switch study
+(doc/switch_study.rst), the design review (doc/design_review.rst), the periphery's standby current
+(doc/periphery_standby.rst) and the failures met on the way (doc/failures.rst).
+
+![The drawn column, turned on its side: array on the right, periphery and switches on the left](doc/column_layout.png)
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads). Nothing is
-drawn or extracted yet, and no figure comes from the model, which is not built yet. The run that made each
-figure is named beside it. The CI run of `make test` on a clean clone of this commit's parent gave the same
-figure for every row (spec/table.md of that run), and ended SIGNOFF OPEN. Rows that are not met, and every part not built yet, are listed in
-signoff/pending.
+Each figure names its run and whether it comes from the extracted column or the schematic. "Extracted"
+means the drawn column is simulated from its Magic extraction while the decoder, wordline drivers,
+access timing and control logic stay schematic (with estimated wire loads) or kit cells. No figure comes
+from the model, which is not built yet. Rows that are not met, and every part not built yet, are listed
+in signoff/pending.
 
-| Row | Limit | Worst figure | Corner | Run |
+| Row | Limit | Worst figure | Corner | Source and run |
 |---|---|---|---|---|
-| pattern_typical: checkerboard, unique words, sleep, wake and inverse, 1024 bits at 50 MHz | 0 bits | 0 | tt | pattern bench, CI `signoff run` on a clean clone, schematic |
-| pattern: the same at every corner | 0 bits | 0 at each of the five corners | all | pattern bench, CI `signoff run` on a clean clone, schematic |
-| wake: clock edge that ends sleep to first correct read output | 40 ns | 30 ns (see the note below) | ss_cold | pattern bench, schematic |
-| read_access: clock edge to valid Q, whole macro | 5 ns | 3.19 ns | ss_cold | read bench, `signoff sim` at all five corners, schematic (tt 1.73 ns, ff_hot 1.30 ns) |
-| write_release_order: WWL falls before precharge starts | above 0 ns | 0.50 ns | ff_hot | read bench, `signoff sim` at all five corners, schematic |
-| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | 183.9 mV | sf_cold | sense bench, `signoff sim`, schematic |
-| sense_margin_zero | 30 mV | 184.6 mV | sf_cold | sense bench, schematic |
-| hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | 172.2 mV | ss_cold | hold bench, `signoff sim`, schematic |
-| active_power: alternating writes and reads at 50 MHz | 200 uW | 140.4 uW (VDD 113.6, VDDA 26.7) | tt | power bench, schematic |
-| standby_leakage: array, switches and bitlines | 300 pA/bit | 193.2 pA/bit | ff_hot | standby bench, schematic |
-| standby_leakage_stretch | 150 pA/bit | not met, same figure | ff_hot | standby bench, schematic |
-| standby_start: settled transient against the operating point | 20 mV | 0.002 mV | ff_hot | standby bench, schematic |
+| pattern_typical: checkerboard and inverse in march order, sleep, wake, 512 scored bits at 50 MHz | 0 bits | @PT@ | tt | extracted, pattern bench, CI `signoff run` |
+| pattern: the same at every corner | 0 bits | @PA@ | all | extracted, pattern bench, CI |
+| wake: clock edge that ends sleep to the first correct read output | 40 ns | @WK@ | ss_cold | extracted, pattern bench, CI |
+| read_access: clock edge to valid Q, whole macro | 5 ns | 3.56 ns | ss_cold | extracted, read bench at five corners (tt 2.21, ff_hot 1.66 ns) |
+| write_release_order: WWL falls before precharge starts | above 0 ns | 0.47 ns | ff_hot | extracted, read bench |
+| wlb_before_wordline (own row): WLB falls before WL and WWL rise | above 0 ns | 0.21 ns | ff_hot | extracted, read bench |
+| wlb_after_precharge (own row): WLB rises after precharge starts | above 0 ns | 0.34 ns | ff_hot | extracted, read bench |
+| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | @S1@ | @S1C@ | extracted, sense bench, CI |
+| sense_margin_zero | 30 mV | @S0@ | @S0C@ | extracted, sense bench, CI |
+| hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | @HS@ | @HSC@ | extracted, hold bench, CI |
+| write_margin_zero and _one (own rows): mean less 3 sigma of 100 samples | 0 mV | 304.8 / 375.1 mV | sf_cold | schematic cell, write-margin bench, runs/write_margin.txt |
+| active_power: alternating writes and reads at 50 MHz | 200 uW | @AP@ | tt | extracted, power bench, CI |
+| standby_leakage: array, switches, bitlines and NI gates | 300 pA/bit | @SL@ | ff_hot | extracted, standby bench, CI |
+| standby_leakage_stretch | 150 pA/bit | not met, same figure | ff_hot | extracted, standby bench |
+| standby_leakage_mismatch_mean (own row): one column, mean of 100 draws | 300 pA/bit | @SM@ | ff_hot | extracted, hold bench, CI |
+| standby_start: settled transient against the operating point | 20 mV | @SS@ | @SSC@ | extracted, standby bench, CI |
 | model_agreement | 20 % | not built | | |
 | sequencer rows (bench, reset, routing, slack) | | not built | | |
 
-The standby bench also prints the periphery leakage on VDD, which is reported and not bound. It is
-100 pA/bit at tt against 3.2 pA/bit for the array, and 5925 pA/bit at ff_hot against 193 pA/bit (standby
-bench, schematic, column 0 holding its power-up data). The settled standby rails of one column, from the
-hold bench with nominal devices, are in doc/switch_study.rst.
+The drawn column (signoff/column.toml) passes the kit's KLayout DRC with no error and LVS in Magic and
+netgen (158 devices), and its own read bench at all five corners: bitline split 0.25 ns after WL of
+74.8 mV at ss_cold against at least 40 mV, sense enable to Q 1012 ps against at most 1500 ps, no wrong
+read. Both planted faults are caught, the layout one by DRC (LU.b) and the circuit one, a sense
+amplifier input pair at a fifth of its width, by a wrong read at ss_cold. layout/rules.py finds no LU.b
+or wide-metal spacing violation (worst distance to a substrate tie 11.5 um).
 
-Note on the wake figure. Every 15 ms pattern run printed exactly 30 ns at all five corners, which is the
-clock edge itself, while a run of the same deck with a 10 us sleep printed 31.9 ns at tt, as expected from
-a 1.7 ns access. The read data after wake are correct in every run. We suspect the crossing time is
-quantised after the long sleep, and the figure stays listed in signoff/pending until it is measured
-another way.
+Area is reported, not bound. The drawn column is 11.36 by 98.05 um (1114 um2, `column.area_um2`). Sixteen
+such columns with the decoder, wordline drivers, access timing and control logic beside them would take
+about 0.02 mm2, an estimate that assumes the columns abut at the drawn width.
+
+The standby bench also prints the periphery current on VDD, which is reported and not bound:
+@PER@ (standby bench, extracted column). doc/periphery_standby.rst splits it by block.
+
+Corner crossings (ss_hot, ff_cold, sf_hot, fs_cold) were run once outside CI with each block's shortest
+bench: hold, sense, write margin and the column read hold their rows at every crossing
+(runs/crossings.txt). The clock held high for 1 us after a read at ff_hot leaves the wordlines closed
+and WLB high, and the next reads are right (runs/dr8.txt).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the control logic to kit cells and writes its SPICE netlist, regenerates the typed-out netlists and decks and checks that they match the committed ones |
+| `make` | synthesises the control logic to kit cells and writes its SPICE netlist, regenerates the typed-out netlists, decks and vector tables and checks that they match the committed ones |
+| `make layout` | draws the column into build/layout/column.gds |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn column with layout/rules.py |
 | `make sim` | runs the pattern bench at the typical corner |
-| `make test` | runs the pytest suite, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make study` | reruns the switch study into runs/switch_study.csv |
+| `make test` | runs the pytest suite, the rule script, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make study` | reruns the three switch-study grids into runs/switch_study_*.csv |
+| `make write-margin` | the write margin over 100 samples at sf_cold, into runs/write_margin.txt |
+| `make periphery-standby` | VDD current of the sleeping macro block by block, into runs/periphery_standby.csv |
+| `make dr8` | the clock held high for 1 us after a read at ff_hot |
+| `make crossings` | each block's shortest bench at ss_hot, ff_cold, sf_hot and fs_cold, into runs/crossings.txt |
 
 CI runs `.ci/run`, which installs what the checks need and calls `make test`.
 
@@ -86,5 +108,7 @@ CI runs `.ci/run`, which installs what the checks need and calls `make test`.
 - `signoff`, the sign-off command of this machine. It runs the benches at every corner and judges each
   figure against the locked limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means
   that everything that failed is on the pending list.
-- ngspice 45 with the kit's OSDI models, Yosys with read_slang built in, Python 3 with numpy and pytest.
+- ngspice 45 with the kit's OSDI models, Yosys with read_slang built in, Python 3 with numpy, pytest and
+  the klayout module.
+- KLayout with the kit's PCell library, Magic and netgen, which signoff runs for DRC, LVS and extraction.
 - The IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk).
