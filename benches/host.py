@@ -457,12 +457,14 @@ def pattern_deck(sleep_s=SLEEP_S):
         "",
         "* STANDBY REFERENCE COLUMN",
         "* The same column held in standby by bench sources. Its operating point is the rail the sleeping",
-        "* macro must reach, with column 0 holding the same alternating data.",
+        "* macro must reach, with column 0 holding the same alternating data. Each cell's low node is held",
+        "* during the first operating point, as in the macro. Nodesets were lost when the solver fell back to",
+        "* gmin stepping, and a reference cell left metastable flipped later with a timestep too small.",
         "XREF " + " ".join(["0"] * 32) + " " + " ".join(["VDD"] * 16) + " 0 0 0 0 0 VDD 0 RQ VDD VDDA 0 column",
     ]
     for row in range(WORDS):
-        high, low = ("q", "qb") if inverse(row) & 1 else ("qb", "q")
-        lines.append(f".nodeset v(xref.xc{row}_{high})=0.9 v(xref.xc{row}_{low})=0.2")
+        low = "qb" if inverse(row) & 1 else "q"
+        lines.append(f".ic v(xref.xc{row}_{low})=0")
     saves = QSAVES + ["v(clk)", "v(vdd)", "v(xdut.xcol0.vddc)", "v(xdut.xcol0.vssc)",
                       "v(xref.vddc)", "v(xref.vssc)"]
     lines += simulate(host, saves, SLEEP_STEP)
