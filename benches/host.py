@@ -11,7 +11,7 @@ SETUP = 2e-9                # inputs change this long after the falling edge
 SAMPLE = 19e-9              # Q is sampled 9 ns after the rising edge
 WORDS = 16
 BITS = 16
-SLEEP_S = 10e-3             # ss_cold drifts under 2 mV per tenth after about 8.5 ms
+SLEEP_S = 24e-3             # the drawn rails settle at ss_cold within 2 mV per tenth after about 20 ms
 # A 10 us step with trapezoidal integration stopped on a timestep too small 3.7 ms into the sleep at
 # ss_cold, so the sleep keeps a 2 us maximum step.
 SLEEP_STEP = "2u"
