@@ -21,8 +21,8 @@ READ_STOP = 6e-9
 SEARCH_STEP = 20e-12  # a 40 ps step moved the threshold by 4 to 8 mV
 SEARCH_FIRE = 0.2e-9  # start of the sense enable ramp in a search run
 SEARCH_SETTLE = 3.5e-9  # s, from the end of the ramp; near its threshold the latch takes 2 ns at ss_cold
-SEARCH_SPAN = 0.100  # V either side of zero, 1.6 mV resolution
-SEARCH_STEPS = 7
+SEARCH_SPAN = 0.150  # V either side of zero, 2.3 mV resolution; offsets reach 110 mV
+SEARCH_STEPS = 8
 SUPPLY_TOLERANCE = 1e-3  # V
 COMMAND_TIMEOUT = 300  # s for one ngspice command
 

@@ -138,7 +138,7 @@ XRL6 RBL VSS VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 XRL7 RBL VSS VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 XRL8 RBL VSS VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 XRIN VSS RBL VSS VSS sg13_lv_nmos w=2u l=0.5u            $ 1.0 um2 of gate, above the 0.6 um2 sense input on BL, so SAE errs late
-CRBL RBL VSS 9f                                           $ wire estimate, bitline of 16 cells
+CRBL RBL VSS 26f                                          $ 9 fF of wire estimate left SAE early for the drawn column, whose bitlines carry 34 fF, and its split below the sense offset
 
 * SENSE ENABLE
 XPS1 S1 RBL VDD VDD sg13_lv_pmos w=0.9u l=0.13u
