@@ -148,15 +148,13 @@ XNS2 S2 S1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPS3 SAE S2 VDD VDD sg13_lv_pmos w=6u l=0.13u            $ 16 sense amplifier tails and wire
 XNS3 SAE S2 VSS VSS sg13_lv_nmos w=3u l=0.13u
 
-* READ DONE, FOUR SLOW STAGES AFTER SAE SO EVERY SENSE AMPLIFIER HAS RESOLVED
+* READ DONE, TWO SLOW STAGES AFTER SAE
+* The sense amplifiers have decided by then. Four stages kept the row open while the drawn bitlines ran
+* down to 0.1 V, and the active power rose past 200 uW at tt.
 XPS4 S4 SAE VDD VDD sg13_lv_pmos w=0.6u l=0.25u
 XNS4 S4 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XPS5 S5 S4 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XNS5 S5 S4 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XPS6 S6 S5 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XNS6 S6 S5 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XPS7 SET S6 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XNS7 SET S6 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
+XPS5 SET S4 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
+XNS5 SET S4 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
 
 * REPLICA ROW FOR READS AND WRITES, SAME GATE, DRIVER AND WIRE AS A ROW
 XPRA1 RWAB WLE VDD VDD sg13_lv_pmos w=0.4u l=0.13u

@@ -116,3 +116,30 @@ To reach the standby stretch figure the lower weak PMOS was made 0.15 / 4 um, tw
 pattern bench's 10 ms sleep ended with the cell voltage 83 mV above its operating point and still falling
 19 mV per millisecond, and the wake pass failed. The weak PMOS is back at 0.3 / 0.4 um. A switch's
 settling time at the cold corners bounds how weak its follower can be.
+
+Trapezoidal steps in the long sleep
+-----------------------------------
+
+The pattern bench's sleep at a 10 us maximum step stopped on a timestep too small 3.7 ms into the sleep at
+ss_cold, and a clock typed as a PULSE source stopped the whole macro at a rising edge. Both run with
+trapezoidal integration and KLU. The sleep keeps a 2 us step and the clock is typed out as a PWL source
+like the other inputs. The power bench at the fs_cold crossing still stopped once on a timestep too
+small, and the same deck with gear ran through (runs/crossings.txt), so the decks' integration method
+stays open in signoff/pending.
+
+Reference cells left metastable
+-------------------------------
+
+The pattern bench's standby reference column took its data from nodesets. The first operating point of
+the macro needs gmin stepping, which drops nodesets, so a reference cell could start near its metastable
+point and flip during the sleep. Two runs stopped on a timestep too small at xref.xc10_qb, one 118 us and
+one 15 us into the sleep. The reference cells are now held with ``.ic`` on their low node, as the macro's
+own cells are.
+
+Inner nets of the extracted column
+----------------------------------
+
+The extracted column is flat and names an inner net x1_n where the schematic has x1.n. Decks that held
+xdut.xcol0.xc3.q with ``.ic`` then held nothing, the cells started undefined and the macro stopped on a
+timestep too small in its first cycle. Every bench now names the inner nets of the column the way the
+extraction does.

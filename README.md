@@ -48,24 +48,43 @@ in signoff/pending.
 
 | Row | Limit | Worst figure | Corner | Source and run |
 |---|---|---|---|---|
-| pattern_typical: checkerboard and inverse in march order, sleep, wake, 512 scored bits at 50 MHz | 0 bits | @PT@ | tt | extracted, pattern bench, CI `signoff run` |
-| pattern: the same at every corner | 0 bits | @PA@ | all | extracted, pattern bench, CI |
-| wake: clock edge that ends sleep to the first correct read output | 40 ns | @WK@ | ss_cold | extracted, pattern bench, CI |
-| read_access: clock edge to valid Q, whole macro | 5 ns | 3.56 ns | ss_cold | extracted, read bench at five corners (tt 2.21, ff_hot 1.66 ns) |
-| write_release_order: WWL falls before precharge starts | above 0 ns | 0.47 ns | ff_hot | extracted, read bench |
-| wlb_before_wordline (own row): WLB falls before WL and WWL rise | above 0 ns | 0.21 ns | ff_hot | extracted, read bench |
-| wlb_after_precharge (own row): WLB rises after precharge starts | above 0 ns | 0.34 ns | ff_hot | extracted, read bench |
-| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | @S1@ | @S1C@ | extracted, sense bench, CI |
-| sense_margin_zero | 30 mV | @S0@ | @S0C@ | extracted, sense bench, CI |
-| hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | @HS@ | @HSC@ | extracted, hold bench, CI |
+| pattern_typical: checkerboard and inverse in march order, sleep, wake, 512 scored bits at 50 MHz | 0 bits | 0 (512 of 512 bits proven) | tt | extracted, pattern bench, CI `signoff run` |
+| pattern: the same at every corner | 0 bits | 0 at tt, ff_hot, fs_hot and sf_cold; ss_cold see below | all | extracted, pattern bench, CI |
+| wake: clock edge that ends sleep to the first correct read output | 40 ns | 32.3 ns at tt, 31.8 to 33.0 at the other settled corners | ss_cold | extracted, pattern bench, CI |
+| read_access: clock edge to valid Q, whole macro | 5 ns | 3.70 ns | ss_cold | extracted, read bench at five corners on the final netlists (tt 2.29, ff_hot 1.69 ns) |
+| write_release_order: WWL falls before precharge starts | above 0 ns | 0.47 ns | ff_hot | extracted, read bench, final netlists |
+| wlb_before_wordline (own row): WLB falls before WL and WWL rise | above 0 ns | 0.21 ns | ff_hot | extracted, read bench, final netlists |
+| wlb_after_precharge (own row): WLB rises after precharge starts | above 0 ns | 0.34 ns | ff_hot | extracted, read bench, final netlists |
+| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | 19.2 mV with SAE from a 9 fF replica (missed); 49.8 mV over 14 samples with 26 fF | ff_hot | extracted, sense bench, CI |
+| sense_margin_zero | 30 mV | 51.0 mV (9 fF replica) | sf_cold | extracted, sense bench, CI |
+| hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | 177.9 mV | ss_cold | extracted, hold bench, CI |
 | write_margin_zero and _one (own rows): mean less 3 sigma of 100 samples | 0 mV | 304.8 / 375.1 mV | sf_cold | schematic cell, write-margin bench, runs/write_margin.txt |
-| active_power: alternating writes and reads at 50 MHz | 200 uW | @AP@ | tt | extracted, power bench, CI |
-| standby_leakage: array, switches, bitlines and NI gates | 300 pA/bit | @SL@ | ff_hot | extracted, standby bench, CI |
+| active_power: alternating writes and reads at 50 MHz | 200 uW | 198.8 uW (VDD 141.4, VDDA 57.4) | tt | extracted, power bench, CI |
+| standby_leakage: array, switches, bitlines and NI gates | 300 pA/bit | 200.6 pA/bit (VDDA 190.5, NI gates 10.1) | ff_hot | extracted, standby bench, CI |
 | standby_leakage_stretch | 150 pA/bit | not met, same figure | ff_hot | extracted, standby bench |
-| standby_leakage_mismatch_mean (own row): one column, mean of 100 draws | 300 pA/bit | @SM@ | ff_hot | extracted, hold bench, CI |
-| standby_start: settled transient against the operating point | 20 mV | @SS@ | @SSC@ | extracted, standby bench, CI |
+| standby_leakage_mismatch_mean (own row): one column, mean of 100 draws | 300 pA/bit | 200.5 pA/bit (sigma 16.5) | ff_hot | extracted, hold bench, CI |
+| standby_start: settled transient against the operating point | 20 mV | 6.4 mV | ss_cold | extracted, standby bench, CI |
 | model_agreement | 20 % | not built | | |
 | sequencer rows (bench, reset, routing, slack) | | not built | | |
+
+Most figures come from a CI run of `make test` on a clean clone of commit 26b1964, which differs from
+this one in three places, each rerun on its own as named: the pattern sleep (10 ms there, 24 ms here),
+the replica bitline load of access_timing (9 fF there, 26 fF here) and the offset search span (100 mV
+there, 150 mV here). That run was stopped once the results below were in.
+
+- Pattern: at ss_cold the 10 ms sleep left the drawn column's rails 40.6 mV from their operating point
+  and still drifting 15.6 mV over the last tenth, so the bench failed the wake pass by its own rule,
+  although every bit read right. The drawn rails carry four times the estimated capacitance. The sleep
+  is now 24 ms; its pattern runs at every corner are part of the CI of this commit and were not seen
+  before this note was written.
+- Sense: with SAE timed from a 9 fF replica bitline, sense_margin_one at ff_hot was 19.2 mV (mean 104.8,
+  sigma 28.5 mV over 30 samples), and one sample in 30 at four corners had an offset beyond the 100 mV
+  search span. The offset's sigma on the drawn column is 17 to 30 mV with a systematic +20 to +48 mV
+  (sense_amp_wiring in signoff/pending). With the replica bitline at 26 fF, 14 samples at ff_hot give
+  49.8 mV one and 100.7 mV zero (sense bench, `signoff sim`), and the read bench still gives 3.70 ns at
+  ss_cold. The 30-sample rows at every corner with 26 fF are part of the CI of this commit.
+- Read access, the order rows and the write margin come from the runs named in the table, on the final
+  netlists.
 
 The drawn column (signoff/column.toml) passes the kit's KLayout DRC with no error and LVS in Magic and
 netgen (158 devices), and its own read bench at all five corners: bitline split 0.25 ns after WL of
@@ -79,7 +98,7 @@ such columns with the decoder, wordline drivers, access timing and control logic
 about 0.02 mm2, an estimate that assumes the columns abut at the drawn width.
 
 The standby bench also prints the periphery current on VDD, which is reported and not bound:
-@PER@ (standby bench, extracted column). doc/periphery_standby.rst splits it by block.
+5958 pA/bit at ff_hot and 98.6 pA/bit at tt (standby bench, extracted column). doc/periphery_standby.rst splits it by block.
 
 Corner crossings (ss_hot, ff_cold, sf_hot, fs_cold) were run once outside CI with each block's shortest
 bench: hold, sense, write margin and the column read hold their rows at every crossing
