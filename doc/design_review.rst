@@ -253,6 +253,42 @@ of the plan's blocks changed. Figures named here come from the runs in the last 
        ``make rules`` runs layout/rules.py (LU.b and the wide-metal spacing) on the drawn column in CI.
      - signoff/pending, runs/bench_times.rst.
 
+Review of the access timing changes
+-----------------------------------
+
+The two wordline-enable stages (L5) and the row enable that follows a finished read (DR8) change the
+timing of access_timing, so they were read against the specification by a reviewer who had no part in
+them, with read runs at four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - ROWEN taken from the gated window rose 65 to 163 ps after the plain one and gave back most of the
+       L5 lead: WLB led WL by 0.106 ns at sf_cold against 0.246 ns.
+     - minor
+     - ROWEN is one gate, WDDD or (EN and not RDONE), so it opens straight from EN and closes with a
+       finished read. WLB now leads by 0.21 to 0.34 ns (read bench, five corners, extracted column).
+     - ``wlb_before_wordline`` row.
+   * - A2
+     - Nothing measured how a read ends, and at ff_hot ROWEN falls 55 ps before PRE_N, so the comment
+       "closes after precharge has started" was wrong. WLB still rises after PRE_N through the decoder.
+     - minor
+     - The read bench prints ``precharge_to_wlb_ns``, PRE_N falling to WLB rising on every access, and
+       the project's own row holds it above 0. The comment now says what happens.
+     - ``wlb_after_precharge`` row (0.34 ns at ff_hot, read bench), tests/test_deck_measurements.py.
+   * - A3
+     - The EN inverter drove nothing once ROWEN took the gated window.
+     - minor
+     - EN drives the ROWEN gate again.
+     - reading.
+
 Departures from the plan
 ------------------------
 

@@ -143,3 +143,13 @@ The extracted column is flat and names an inner net x1_n where the schematic has
 xdut.xcol0.xc3.q with ``.ic`` then held nothing, the cells started undefined and the macro stopped on a
 timestep too small in its first cycle. Every bench now names the inner nets of the column the way the
 extraction does.
+
+Drawn bitlines and the sense enable
+-----------------------------------
+
+The replica bitline of access_timing carried the 9 fF estimated for a bitline, while the drawn bitlines
+carry 34 fF. SAE therefore fired at a split of about 140 mV, and with the drawn sense amplifier's offset
+(sigma 16 to 30 mV, systematic +20 to +48 mV) sense_margin_one fell to 19.2 mV at ff_hot. The replica
+now carries 26 fF. SAE firing later kept the row open longer and raised the active power to 201.2 uW at
+tt, so the read now closes two slow stages after SAE instead of four, which the sense amplifiers do not
+need, and the power is 199.8 uW.

@@ -51,15 +51,15 @@ in signoff/pending.
 | pattern_typical: checkerboard and inverse in march order, sleep, wake, 512 scored bits at 50 MHz | 0 bits | 0 (512 of 512 bits proven) | tt | extracted, pattern bench, CI `signoff run` |
 | pattern: the same at every corner | 0 bits | 0 at tt, ff_hot, fs_hot and sf_cold; ss_cold see below | all | extracted, pattern bench, CI |
 | wake: clock edge that ends sleep to the first correct read output | 40 ns | 32.3 ns at tt, 31.8 to 33.0 at the other settled corners | ss_cold | extracted, pattern bench, CI |
-| read_access: clock edge to valid Q, whole macro | 5 ns | 3.70 ns | ss_cold | extracted, read bench at five corners on the final netlists (tt 2.29, ff_hot 1.69 ns) |
+| read_access: clock edge to valid Q, whole macro | 5 ns | 3.67 ns | ss_cold | extracted, read bench at five corners on the final netlists (tt 2.28, ff_hot 1.69 ns) |
 | write_release_order: WWL falls before precharge starts | above 0 ns | 0.47 ns | ff_hot | extracted, read bench, final netlists |
 | wlb_before_wordline (own row): WLB falls before WL and WWL rise | above 0 ns | 0.21 ns | ff_hot | extracted, read bench, final netlists |
 | wlb_after_precharge (own row): WLB rises after precharge starts | above 0 ns | 0.34 ns | ff_hot | extracted, read bench, final netlists |
-| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | 19.2 mV with SAE from a 9 fF replica (missed); 49.8 mV over 14 samples with 26 fF | ff_hot | extracted, sense bench, CI |
+| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | 19.2 mV with the 9 fF replica (missed); 93.6 mV over 14 samples on the final netlists | ff_hot | extracted, sense bench, CI of 26b1964 and `signoff sim` |
 | sense_margin_zero | 30 mV | 51.0 mV (9 fF replica) | sf_cold | extracted, sense bench, CI |
 | hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | 177.9 mV | ss_cold | extracted, hold bench, CI |
 | write_margin_zero and _one (own rows): mean less 3 sigma of 100 samples | 0 mV | 304.8 / 375.1 mV | sf_cold | schematic cell, write-margin bench, runs/write_margin.txt |
-| active_power: alternating writes and reads at 50 MHz | 200 uW | 198.8 uW (VDD 141.4, VDDA 57.4) | tt | extracted, power bench, CI |
+| active_power: alternating writes and reads at 50 MHz | 200 uW | 199.8 uW (VDD 142.2, VDDA 57.5) | tt | extracted, power bench, `signoff sim`, final netlists |
 | standby_leakage: array, switches, bitlines and NI gates | 300 pA/bit | 200.6 pA/bit (VDDA 190.5, NI gates 10.1) | ff_hot | extracted, standby bench, CI |
 | standby_leakage_stretch | 150 pA/bit | not met, same figure | ff_hot | extracted, standby bench |
 | standby_leakage_mismatch_mean (own row): one column, mean of 100 draws | 300 pA/bit | 200.5 pA/bit (sigma 16.5) | ff_hot | extracted, hold bench, CI |
@@ -68,9 +68,10 @@ in signoff/pending.
 | sequencer rows (bench, reset, routing, slack) | | not built | | |
 
 Most figures come from a CI run of `make test` on a clean clone of commit 26b1964, which differs from
-this one in three places, each rerun on its own as named: the pattern sleep (10 ms there, 24 ms here),
-the replica bitline load of access_timing (9 fF there, 26 fF here) and the offset search span (100 mV
-there, 150 mV here). That run was stopped once the results below were in.
+this one in four places, each rerun on its own as named: the pattern sleep (10 ms there, 24 ms here), the
+replica bitline load of access_timing (9 fF there, 26 fF here), the read-done delay after SAE (four slow
+stages there, two here) and the offset search span (100 mV there, 150 mV here). That run was stopped once
+the results below were in.
 
 - Pattern: at ss_cold the 10 ms sleep left the drawn column's rails 40.6 mV from their operating point
   and still drifting 15.6 mV over the last tenth, so the bench failed the wake pass by its own rule,
@@ -79,10 +80,13 @@ there, 150 mV here). That run was stopped once the results below were in.
   before this note was written.
 - Sense: with SAE timed from a 9 fF replica bitline, sense_margin_one at ff_hot was 19.2 mV (mean 104.8,
   sigma 28.5 mV over 30 samples), and one sample in 30 at four corners had an offset beyond the 100 mV
-  search span. The offset's sigma on the drawn column is 17 to 30 mV with a systematic +20 to +48 mV
-  (sense_amp_wiring in signoff/pending). With the replica bitline at 26 fF, 14 samples at ff_hot give
-  49.8 mV one and 100.7 mV zero (sense bench, `signoff sim`), and the read bench still gives 3.70 ns at
-  ss_cold. The 30-sample rows at every corner with 26 fF are part of the CI of this commit.
+  search span. The offset on the drawn column has a sigma of 16 to 30 mV and a systematic +20 to +48 mV
+  (sense_amp_wiring in signoff/pending). With the replica bitline at 26 fF and the read closed two
+  stages after SAE, 14 samples at ff_hot give 93.6 mV one and 116.8 mV zero (sense bench, `signoff sim`,
+  final netlists). The 30-sample rows at every corner are part of the CI of this commit.
+- Active power: the later SAE alone raised it to 201.2 uW at tt. Closing the read two stages after SAE
+  instead of four brings it to 199.8 uW (power bench, `signoff sim`, final netlists), which meets the
+  row with little to spare.
 - Read access, the order rows and the write margin come from the runs named in the table, on the final
   netlists.
 
