@@ -67,7 +67,7 @@ Plan review
        follows the same gated window, so WLB rises and NI turns on again while the clock stays high.
        CLK may still be stopped only low.
      - ``make dr8`` at ff_hot, runs/dr8.txt: wordlines stay below 0.2 mV, WLB stays at 1.32 V, the stored
-       zero drifts 0.5 mV in 1 us (105 mV before ROWEN followed the gated window), Q moves 0.24 mV, and
+       zero drifts 0.23 mV in 1 us (105 mV when ROWEN followed the plain window), Q moves 0.10 mV, and
        the next two reads are right.
    * - DR9
      - The hold budget left out the switches' own mismatch.
