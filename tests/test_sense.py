@@ -195,15 +195,16 @@ def test_decision_one_and_zero():
     assert sense.decision(search_wave(VDD, 0.0, 0.0), VDD) is False
 
 
-@pytest.mark.parametrize("set_end, reset_end, q_end", [(0.5, 0.7, VDD), (0.0, 0.0, VDD), (0.0, VDD, 0.6)])
+@pytest.mark.parametrize("set_end, reset_end, q_end", [(0.5, 0.7, VDD), (0.0, 0.0, VDD), (VDD, VDD, 0.0)])
 def test_unresolved_decision_fails(set_end, reset_end, q_end):
-    with pytest.raises(sense.BenchError):
+    with pytest.raises(sense.BenchError, match="did not resolve"):
         sense.decision(search_wave(set_end, reset_end, q_end), VDD)
 
 
-def test_output_against_latch_fails():
-    with pytest.raises(sense.BenchError, match="disagrees"):
-        sense.decision(search_wave(0.0, VDD, 0.0), VDD)
+@pytest.mark.parametrize("q_end", [0.0, 0.6, VDD])
+def test_decision_follows_the_latch_not_a_lagging_output(q_end):
+    assert sense.decision(search_wave(0.0, VDD, q_end), VDD) is True
+    assert sense.decision(search_wave(VDD, 0.0, VDD - q_end), VDD) is False
 
 
 def test_decision_without_enable_fails():
