@@ -49,8 +49,8 @@ in signoff/pending.
 | Row | Limit | Worst figure | Corner | Source and run |
 |---|---|---|---|---|
 | pattern_typical: checkerboard and inverse in march order, sleep, wake, 512 scored bits at 50 MHz | 0 bits | 0 (512 of 512 bits proven) | tt | extracted, pattern bench, CI `signoff run` |
-| pattern: the same at every corner | 0 bits | 0 at tt, ff_hot, fs_hot and sf_cold; ss_cold see below | all | extracted, pattern bench, CI |
-| wake: clock edge that ends sleep to the first correct read output | 40 ns | 32.3 ns at tt, 31.8 to 33.0 at the other settled corners | ss_cold | extracted, pattern bench, CI |
+| pattern: the same at every corner | 0 bits | 0 at every corner (CI of 44c6c48, 24 ms sleep) | all | extracted, pattern bench, CI |
+| wake: clock edge that ends sleep to the first correct read output | 40 ns | 33.7 ns (tt 32.3, ff_hot 31.8 ns; CI of 44c6c48) | ss_cold | extracted, pattern bench, CI |
 | read_access: clock edge to valid Q, whole macro | 5 ns | 3.67 ns | ss_cold | extracted, read bench at five corners on the final netlists (tt 2.28, ff_hot 1.69 ns) |
 | write_release_order: WWL falls before precharge starts | above 0 ns | 0.47 ns | ff_hot | extracted, read bench, final netlists |
 | wlb_before_wordline (own row): WLB falls before WL and WWL rise | above 0 ns | 0.21 ns | ff_hot | extracted, read bench, final netlists |
@@ -75,15 +75,19 @@ the results below were in.
 
 - Pattern: at ss_cold the 10 ms sleep left the drawn column's rails 40.6 mV from their operating point
   and still drifting 15.6 mV over the last tenth, so the bench failed the wake pass by its own rule,
-  although every bit read right. The drawn rails carry four times the estimated capacitance. The sleep
-  is now 24 ms; its pattern runs at every corner are part of the CI of this commit and were not seen
-  before this note was written.
+  although every bit read right. The drawn rails carry four times the estimated capacitance. With the
+  24 ms sleep a CI run on a clean clone of 44c6c48 gave 0 errors with all 512 bits proven at every
+  corner, a settled sleep (0.17 mV drift and 0.07 mV from the reference at ss_cold) and a wake of
+  33.7 ns at ss_cold.
 - Sense: with SAE timed from a 9 fF replica bitline, sense_margin_one at ff_hot was 19.2 mV (mean 104.8,
   sigma 28.5 mV over 30 samples), and one sample in 30 at four corners had an offset beyond the 100 mV
   search span. The offset on the drawn column has a sigma of 16 to 30 mV and a systematic +20 to +48 mV
   (sense_amp_wiring in signoff/pending). With the replica bitline at 26 fF and the read closed two
   stages after SAE, 14 samples at ff_hot give 93.6 mV one and 116.8 mV zero (sense bench, `signoff sim`,
-  final netlists). The 30-sample rows at every corner are part of the CI of this commit.
+  final netlists). The CI of 44c6c48 gave 87.9 / 127.3 mV at tt and 93.2 / 111.5 mV at ff_hot over 30
+  samples, and one ss_cold sample stopped because the output latch still lagged the StrongARM at the end
+  of a search run. The search now decides from the StrongARM itself, and 28 samples at ss_cold then give
+  80.1 / 85.0 mV (`signoff sim`).
 - Active power: the later SAE alone raised it to 201.2 uW at tt. Closing the read two stages after SAE
   instead of four brings it to 199.8 uW (power bench, `signoff sim`, final netlists), which meets the
   row with little to spare.
