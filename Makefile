@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/logic.mk
 
-.PHONY: all generated sim test pytest signoff study write-margin periphery-standby dr8 crossings
+.PHONY: all generated sim test pytest signoff study write-margin periphery-standby dr8 crossings hold-sweep model-sweep
 all: logic generated
 
 # GENERATED NETLISTS AND DECKS
@@ -73,3 +73,23 @@ dr8: all layout
 crossings: all layout
 	mkdir -p runs
 	tools/crossings.sh | tee runs/crossings.txt
+
+# HOLD SNM AGAINST CELL VOLTAGE, FOR THE HOLD FAILURE MODEL
+HOLD_SWEEP_CORNERS := tt ss_cold fs_hot
+hold-sweep: all layout
+	mkdir -p runs
+	for corner in $(HOLD_SWEEP_CORNERS); do \
+		$(SIGNOFF) sim signoff/pirstandbyram.toml hold_at --corner $$corner --samples 30 \
+			--at vcell=0.2,0.3,0.4,0.5 -j 2 --out build/sim/hold_sweep_$$corner || exit 1; \
+	done
+	$(PYTHON) tools/hold_sweep.py $(foreach corner,$(HOLD_SWEEP_CORNERS),build/sim/hold_sweep_$(corner)/spec) > runs/hold_sweep.csv
+
+# MODEL AT EVERY CORNER AND THREE TEMPERATURES
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+model-sweep: all layout
+	mkdir -p runs
+	for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim signoff/pirstandbyram.toml model --corner $$corner --at temp=-20,27,85 -j 3 \
+			--out build/sim/model_sweep_$$corner || exit 1; \
+	done
+	$(PYTHON) tools/model_sweep.py $(foreach corner,$(MODEL_CORNERS),build/sim/model_sweep_$(corner)/spec) > runs/model_sweep.csv

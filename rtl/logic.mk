@@ -19,5 +19,10 @@ $(LOGIC_DIR)/sram_ctrl.v: $(LOGIC_RTL) tools/synth.tcl $(LOGIC_LIBERTY)
 	mv $@.partial $@
 
 # SPICE NETLIST
-$(LOGIC_DIR)/sram_ctrl.spice: $(LOGIC_DIR)/sram_ctrl.v tools/spice_netlist.py $(LOGIC_KIT_SPICE)
-	$(PYTHON) tools/spice_netlist.py --kit $(LOGIC_KIT_SPICE) --ports "$(LOGIC_PORTS)" -o $@ $<
+$(LOGIC_DIR)/kit_stubs.v: tools/kit_stubs.py $(LOGIC_KIT_SPICE)
+	mkdir -p $(@D)
+	$(PYTHON) tools/kit_stubs.py $(LOGIC_KIT_SPICE) -o $@
+
+$(LOGIC_DIR)/sram_ctrl.spice: $(LOGIC_DIR)/sram_ctrl.v $(LOGIC_DIR)/kit_stubs.v tools/gate_spice.tcl
+	$(YOSYS) -q -l $(LOGIC_DIR)/spice.log -p "tcl tools/gate_spice.tcl $(LOGIC_DIR)/kit_stubs.v $< sram_ctrl $@.partial $(LOGIC_PORTS)"
+	mv $@.partial $@

@@ -14,7 +14,8 @@ STDCELL_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODELS = KIT / "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = KIT / "libs.tech/ngspice/osdi/psp103.osdi"
 NETLIST = ROOT / "build/logic/sram_ctrl.spice"
-WRITER = ROOT / "tools/spice_netlist.py"
+STUBS = ROOT / "tools/kit_stubs.py"
+ROUTE = ROOT / "tools/gate_spice.tcl"
 
 VDD = 1.2
 PERIOD = 20.0
@@ -24,9 +25,9 @@ PORTS = (["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(4)]
          + [f"D{bit}" for bit in range(16)] + ["SLEEP"] + [f"A_Q{bit}" for bit in range(4)]
          + [f"D_Q{bit}" for bit in range(16)] + ["WE_Q", "GO", "SLP", "SLP_N", "READY", "VDD", "VSS"])
 
-spec = importlib.util.spec_from_file_location("spice_netlist", WRITER)
-spice_netlist = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(spice_netlist)
+spec = importlib.util.spec_from_file_location("kit_stubs", STUBS)
+kit_stubs = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(kit_stubs)
 
 
 # HELPERS
@@ -98,10 +99,10 @@ def netlist():
 # SYNTHESISED NETLIST
 
 def test_netlist_ports_and_cells(netlist):
-    subckt = re.search(r"^\.subckt sram_ctrl (.*?)\n(?!\+)", netlist, flags=re.M | re.S)
+    subckt = re.search(r"^\.subckt sram_ctrl (.*?)\n(?!\+)", netlist, flags=re.M | re.S | re.I)
     assert subckt.group(1).replace("\n+", " ").split() == PORTS
 
-    kit = spice_netlist.read_kit_pins(STDCELL_SPICE)
+    kit = kit_stubs.read_cells(STDCELL_SPICE.read_text())
     instances = [line.split() for line in netlist.splitlines() if line.startswith("X")]
     cells = [fields[-1] for fields in instances]
     assert cells.count("sg13g2_dfrbpq_1") + cells.count("sg13g2_dfrbp_1") == 25
@@ -111,10 +112,14 @@ def test_netlist_ports_and_cells(netlist):
         assert not re.search(r"sdf|dl|sighold|fill|decap|lgcp", fields[-1])
     assert ".include" not in netlist.lower()
 
+    # cells only, no 0 V jumpers that write_spice puts between aliased nets
+    body = [line for line in netlist.splitlines() if line and not line.startswith("*")]
+    assert all(line.upper().startswith(("X", ".SUBCKT", ".ENDS")) for line in body), body
+
 
 def test_flop_toggles(netlist, tmp_path):
     line, cell = find_flop(netlist)
-    pins = spice_netlist.read_kit_pins(STDCELL_SPICE)[cell]
+    pins = kit_stubs.read_cells(STDCELL_SPICE.read_text())[cell]
     nodes = line.split()[1:-1]
     roles = {"A_Q0": "Q", "CLK": "CLK", "A0": "D", "RST_N": "RESET_B", "VDD": "VDD", "VSS": "VSS"}
     wrapper = [roles.get(net, "Q_N") for net in nodes]
@@ -255,72 +260,112 @@ def test_level_rejects_mid_rail():
         level(0.6)
 
 
-# SPICE WRITER
+# KIT STUBS
 
-def convert_case(text, ports=None):
-    return spice_netlist.convert(text, spice_netlist.read_kit_pins(STDCELL_SPICE), port_order=ports)
-
-
-def test_writer_kit_pin_order():
-    text = convert_case((CASES / "logic_two_cells.v").read_text())
-    assert text.splitlines() == [
-        ".subckt pair clk rst_n a0 a1 y VDD VSS",
-        "Xgate core_n1 a0 a1 VDD VSS sg13g2_nand2_1",
-        "Xflop y open_flop_Q_N clk core_n1 rst_n VDD VSS sg13g2_dfrbp_1",
-        ".ends pair",
-    ]
-
-
-def test_writer_constant_and_port_order():
-    case = (CASES / "logic_two_cells.v").read_text().replace(".B(a[1])", ".B(1'b1)")
-    lines = convert_case(case, ports="a[1:0] y clk rst_n").splitlines()
-    assert lines[0] == ".subckt pair a1 a0 y clk rst_n VDD VSS"
-    assert lines[1] == "Xgate core_n1 a0 VDD VDD VSS sg13g2_nand2_1"
-    with pytest.raises(spice_netlist.NetlistError):
-        convert_case(case, ports="a[1:0] y clk")
+def test_stubs_known_answer():
+    cells = kit_stubs.read_cells((CASES / "kit_two_cells.spice").read_text())
+    assert cells == {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
+                     "sg13g2_dfrbpq_1": ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]}
+    assert kit_stubs.stubs({"sg13g2_inv_1": cells["sg13g2_inv_1"]}) == (
+        "module sg13g2_inv_1 (Y, A, VDD, VSS);\n"
+        "  input Y, A, VDD, VSS;\n"
+        "endmodule\n")
 
 
 @pytest.mark.parametrize("edits", [
-    [("sg13g2_nand2_1", "sg13g2_nand2_7")],
-    [(".B(a[1])", ".C(a[1])")],
-    [(".B(a[1]),", "")],
-    [(".A(a[0])", ".A(a)")],
-    [(".A(a[0])", ".A(a[2])")],
-    [(".A(a[0])", ".A({a[0], a[1]})")],
-    [(".A(a[0])", ".A(1'bx)")],
-    [("endmodule", "")],
-    [("output y;", "output y # 2;")],
-    [("  input clk;\n", "")],
-    [("  wire \\core.n1 ;", "  wire \\core.n1 ;\n  wire \\CORE_N1 ;"), (".Q(y)", ".Q(\\CORE_N1 )")],
-    [("endmodule", "  assign y = clk;\nendmodule")],
+    [(" VSS\nXN0", "\nXN0")],
+    [("Y A VDD VSS\n", "Y A A VDD VSS\n")],
+    [(".subckt sg13g2_inv_1 Y A VDD VSS", ".subckt")],
+    [("RESET_B", "RESET_B[0]")],
+    [("sg13g2_dfrbpq_1", "sg13g2_inv_1")],
+    [(".subckt", "*.subckt"), (".SUBCKT", "*.SUBCKT")],
 ])
-def test_writer_rejects(edits):
+def test_stubs_reject(edits):
+    case = (CASES / "kit_two_cells.spice").read_text()
+    for old, new in edits:
+        assert old in case
+        case = case.replace(old, new)
+    with pytest.raises(kit_stubs.KitError):
+        kit_stubs.read_cells(case)
+
+
+def test_stubs_command_fails_loudly(tmp_path):
+    output = tmp_path / "stubs.v"
+    good = CASES / "kit_two_cells.spice"
+    truncated = tmp_path / "truncated.spice"
+    truncated.write_text(good.read_text()[:good.read_text().index(" VSS")])
+    binary = tmp_path / "binary.spice"
+    binary.write_bytes(b".subckt \xff\xfe\n")
+
+    command = [sys.executable, str(STUBS), "-o", str(output)]
+    assert subprocess.run(command + [str(good)], capture_output=True).returncode == 0
+    assert "module sg13g2_dfrbpq_1 (Q, CLK, D, RESET_B, VDD, VSS);" in output.read_text()
+    output.unlink()
+    for kit in (truncated, binary, tmp_path / "missing.spice"):
+        result = subprocess.run(command + [str(kit)], capture_output=True, text=True)
+        assert result.returncode != 0
+        assert "error" in result.stderr
+        assert not output.exists()
+
+
+# YOSYS ROUTE
+
+def gate_spice(folder, verilog, ports):
+    folder.mkdir(parents=True, exist_ok=True)
+    stubs = folder / "stubs.v"
+    assert kit_stubs.main([str(STDCELL_SPICE), "-o", str(stubs)]) == 0
+    netlist = folder / "pair.v"
+    netlist.write_text(verilog)
+    output = folder / "pair.spice"
+    script = f"tcl {ROUTE} {stubs} {netlist} pair {output} {ports}"
+    result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=60)
+    return result, output
+
+
+def spice_body(text):
+    """Subcircuit line and instance lines without their names, sorted."""
+    lines = [line.split() for line in text.splitlines() if line and not line.startswith("*")]
+    subckt = " ".join(lines[0])
+    instances = sorted(" ".join(fields[1:]) for fields in lines if fields[0].startswith("X"))
+    return subckt, instances, " ".join(lines[-1])
+
+
+def test_route_open_pin_and_port_order(tmp_path):
+    case = (CASES / "logic_two_cells.v").read_text().replace("    .Q_N(),\n", "")
+    result, output = gate_spice(tmp_path, case, "a[1:0] y clk rst_n")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert spice_body(output.read_text()) == (
+        ".SUBCKT pair a1 a0 y clk rst_n VDD VSS",
+        ["core_n1 a0 a1 VDD VSS sg13g2_nand2_1",
+         "y _NC0 clk core_n1 rst_n VDD VSS sg13g2_dfrbp_1"],
+        ".ENDS pair",
+    )
+
+
+def test_route_constant(tmp_path):
+    case = (CASES / "logic_two_cells.v").read_text().replace("    .Q_N(),\n", "").replace(".B(a[1])", ".B(1'b1)")
+    result, output = gate_spice(tmp_path, case, "y clk rst_n a[0:1]")
+    assert result.returncode == 0, result.stdout + result.stderr
+    subckt, instances, _ = spice_body(output.read_text())
+    assert subckt == ".SUBCKT pair y clk rst_n a0 a1 VDD VSS"
+    assert "core_n1 a0 VDD VDD VSS sg13g2_nand2_1" in instances
+
+
+@pytest.mark.parametrize("edits, ports", [
+    ([], "a[1:0] y clk rst_n"),
+    ([("    .Q_N(),\n", "")], "a[1:0] y clk"),
+    ([("    .Q_N(),\n", "")], "a[1:0] y clk rst_n set_n"),
+    ([("    .Q_N(),\n", "")], "a[1:0] y clk clk"),
+    ([("    .Q_N(),\n", "")], "a[1:] y clk rst_n"),
+    ([("    .Q_N(),\n", ""), ("sg13g2_dfrbp_1", "sg13g2_dfxx_1")], "a[1:0] y clk rst_n"),
+    ([("    .Q_N(),\n", ""), (".B(a[1])", ".C(a[1])")], "a[1:0] y clk rst_n"),
+])
+def test_route_rejects(tmp_path, edits, ports):
     case = (CASES / "logic_two_cells.v").read_text()
     for old, new in edits:
         assert old in case
         case = case.replace(old, new)
-    with pytest.raises(spice_netlist.NetlistError):
-        convert_case(case)
-
-
-def test_writer_command_fails_loudly(tmp_path):
-    output = tmp_path / "out.spice"
-    good = tmp_path / "good.v"
-    good.write_text((CASES / "logic_two_cells.v").read_text())
-    unknown = tmp_path / "unknown.v"
-    unknown.write_text(good.read_text().replace("sg13g2_dfrbp_1", "sg13g2_dfxx_1"))
-    garbled = tmp_path / "garbled.v"
-    garbled.write_text(good.read_text()[:150])
-
-    command = [sys.executable, str(WRITER), "--kit", str(STDCELL_SPICE), "-o", str(output)]
-    assert subprocess.run(command + [str(good)], capture_output=True).returncode == 0
-    assert "sg13g2_dfrbp_1" in output.read_text()
-    output.unlink()
-    for source in (unknown, garbled, tmp_path / "missing.v"):
-        result = subprocess.run(command + [str(source)], capture_output=True, text=True)
-        assert result.returncode != 0
-        assert "error" in result.stderr
-        assert not output.exists()
-    result = subprocess.run(command[:2] + ["--kit", str(tmp_path / "missing.spice"), "-o", str(output), str(good)],
-                            capture_output=True)
+    result, output = gate_spice(tmp_path, case, ports)
     assert result.returncode != 0
+    assert "ERROR" in result.stdout + result.stderr
+    assert not output.exists()

@@ -1,0 +1,8 @@
+* two cells written like the kit library, one with a continuation line
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n
+.ends
+.SUBCKT sg13g2_dfrbpq_1 Q CLK
++ D RESET_B VDD VSS m=1
+.ends
