@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/logic.mk
 
-.PHONY: all generated sim test pytest signoff study write-margin periphery-standby dr8 crossings hold-sweep model-sweep
+.PHONY: all generated sim test pytest signoff study write-margin periphery-standby dr8 crossings hold-sweep model-sweep datasheet
 all: logic generated
 
 # GENERATED NETLISTS AND DECKS
@@ -75,12 +75,14 @@ crossings: all layout
 	tools/crossings.sh | tee runs/crossings.txt
 
 # HOLD SNM AGAINST CELL VOLTAGE, FOR THE HOLD FAILURE MODEL
+# A cell that loses its data at a low voltage fails its run, so the status of signoff sim is not
+# used; tools/hold_sweep.py counts those runs and fails on any other.
 HOLD_SWEEP_CORNERS := tt ss_cold fs_hot
 hold-sweep: all layout
 	mkdir -p runs
 	for corner in $(HOLD_SWEEP_CORNERS); do \
 		$(SIGNOFF) sim signoff/pirstandbyram.toml hold_at --corner $$corner --samples 30 \
-			--at vcell=0.2,0.3,0.4,0.5 -j 2 --out build/sim/hold_sweep_$$corner || exit 1; \
+			--at vcell=0.2,0.3,0.4,0.5,0.6,0.7,0.8 -j 2 --out build/sim/hold_sweep_$$corner; \
 	done
 	$(PYTHON) tools/hold_sweep.py $(foreach corner,$(HOLD_SWEEP_CORNERS),build/sim/hold_sweep_$(corner)/spec) > runs/hold_sweep.csv
 
@@ -93,3 +95,13 @@ model-sweep: all layout
 			--out build/sim/model_sweep_$$corner || exit 1; \
 	done
 	$(PYTHON) tools/model_sweep.py $(foreach corner,$(MODEL_CORNERS),build/sim/model_sweep_$(corner)/spec) > runs/model_sweep.csv
+
+# DATASHEET TABLES AND PLOTS FROM THE LAST SIGNOFF RUN
+# RUN names that run in the generated tables, for example RUN="the CI run of 5274a1f".
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet RUN=\"...\" names the run that made the figures"; exit 1; }
+	$(PYTHON) tools/datasheet_tables.py --run "$(RUN)" > doc/datasheet_results.rst.partial
+	$(PYTHON) tools/model_report.py --rst "$(RUN)" > doc/model_results.rst.partial
+	mv doc/datasheet_results.rst.partial doc/datasheet_results.rst
+	mv doc/model_results.rst.partial doc/model_results.rst
+	$(PYTHON) tools/plots.py

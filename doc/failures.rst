@@ -153,3 +153,22 @@ carry 34 fF. SAE therefore fired at a split of about 140 mV, and with the drawn 
 now carries 26 fF. SAE firing later kept the row open longer and raised the active power to 201.2 uW at
 tt, so the read now closes two slow stages after SAE instead of four, which the sense amplifiers do not
 need, and the power is 199.8 uW.
+
+A planted fault that no row caught
+----------------------------------
+
+The planted circuit fault of the model was first the upper weak follower drawn four times wide. It
+raised the model's VDDC at ff_hot by 25 mV and its standby current from 201.5 to 209.8 pA/bit, and the
+transistors agreed (208.9 pA/bit), but no row bounds that change, so the fault would not have been
+caught. The standby current depends far more on VSSC, which the lower main device's off current sets at
+ff_hot. The fault is now that device drawn ten times wide (15 um for 1.5 um), which pulls VSSC to about
+50 mV and the standby current to about 606 pA/bit (model bench on a copy of the extracted netlist), and
+the mismatch-mean standby row catches it.
+
+Hold runs at forced rails that lose their data
+----------------------------------------------
+
+At fs_hot and a forced cell voltage of 0.2 V, 24 of 30 cells in the hold sweep ended more than 50 mV from
+their rails, which snm.py rejects as no held state. The first sweep stopped on those runs. The sweep now
+counts them as cells that lost their data (runs/hold_sweep.csv, column not_held), and the hold failure
+model fits no Gaussian at a voltage where any cell lost its data.

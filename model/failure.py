@@ -48,14 +48,18 @@ class HoldMargin:
 
 # SENSE
 
-def read_failure(split_one, split_zero, offset_mean, offset_sigma):
-    """Probability that a read returns the wrong bit, the worse of reading a one and a zero.
+def read_failure(split, offset_mean, offset_sigma, data):
+    """Probability that a read of `data` returns the wrong bit.
 
-    The offset is the bitline difference BL - BLB at which the sense amplifier flips. A one is read
-    wrong when the offset lies above its split, and a zero when it lies below minus its split.
+    The offset is the bitline difference BL - BLB at which the sense amplifier flips, and the split
+    is the size of the difference that the cell makes at sense enable. A one is read wrong when the
+    offset lies above its split, and a zero when the offset lies below minus its split.
     """
     if offset_sigma <= 0:
         raise ValueError("the offset sigma is not positive")
-    one = normal_tail((split_one - offset_mean) / offset_sigma)
-    zero = normal_tail((split_zero + offset_mean) / offset_sigma)
-    return max(one, zero)
+    if split < 0:
+        raise ValueError("a split is a size and cannot be negative")
+    if data not in (0, 1):
+        raise ValueError(f"data {data!r} is not a bit")
+    reach = split - offset_mean if data else split + offset_mean
+    return normal_tail(reach / offset_sigma)

@@ -159,12 +159,16 @@ def test_hold_failure_at_three_sigma():
         failure.HoldMargin([(0.3, 30.0, 0.0), (0.4, 60.0, 10.0)])
 
 
-def test_read_failure_picks_the_worse_side():
-    # an offset of +10 mV works against a one: 40 mV of split leaves 3 sigma, the zero 5 sigma
-    assert failure.read_failure(40, 40, 10, 10) == pytest.approx(failure.normal_tail(3.0))
-    assert failure.read_failure(40, 40, -10, 10) == pytest.approx(failure.normal_tail(3.0))
-    assert failure.read_failure(60, 20, 0, 10) == pytest.approx(failure.normal_tail(2.0))
-    assert failure.read_failure(20, 60, 0, 10) == pytest.approx(failure.normal_tail(2.0))
+def test_read_failure_sides():
+    # an offset of +10 mV works against a one: 40 mV of split leaves 3 sigma, and 5 sigma for a zero
+    assert failure.read_failure(40, 10, 10, 1) == pytest.approx(failure.normal_tail(3.0))
+    assert failure.read_failure(40, 10, 10, 0) == pytest.approx(failure.normal_tail(5.0))
+    assert failure.read_failure(40, -10, 10, 0) == pytest.approx(failure.normal_tail(3.0))
+    assert failure.read_failure(40, -10, 10, 1) == pytest.approx(failure.normal_tail(5.0))
+    with pytest.raises(ValueError):
+        failure.read_failure(40, 0, 0, 1)
+    with pytest.raises(ValueError):
+        failure.read_failure(40, 0, 10, 2)
 
 
 # ENERGY

@@ -40,78 +40,50 @@ that holds it simulates its extraction. The design notes are in doc/: the switch
 
 ## Results
 
-Each figure names its run and whether it comes from the extracted column or the schematic. "Extracted"
-means the drawn column is simulated from its Magic extraction while the decoder, wordline drivers,
-access timing and control logic stay schematic (with estimated wire loads) or kit cells. No figure comes
-from the model, which is not built yet. Rows that are not met, and every part not built yet, are listed
-in signoff/pending.
+doc/datasheet.rst holds every figure per corner, the model's results and what changed from the published
+switch. Each figure there and here names its run and its source: *extracted* means the drawn column is
+simulated from its Magic extraction while the decoder, wordline drivers, access timing and control logic
+stay schematic (with estimated wire loads) or kit cells; *model* means the Python model in model/. Rows
+that are not met, and findings still open, are listed in signoff/pending.
 
-| Row | Limit | Worst figure | Corner | Source and run |
+Unless named otherwise, the figures below come from the signoff run of commit 5274a1f (`make test` in the
+work tree, every row met).
+
+| Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| pattern_typical: checkerboard and inverse in march order, sleep, wake, 512 scored bits at 50 MHz | 0 bits | 0 (512 of 512 bits proven) | tt | extracted, pattern bench, CI `signoff run` |
-| pattern: the same at every corner | 0 bits | 0 at every corner (CI of 44c6c48, 24 ms sleep) | all | extracted, pattern bench, CI |
-| wake: clock edge that ends sleep to the first correct read output | 40 ns | 33.7 ns (tt 32.3, ff_hot 31.8 ns; CI of 44c6c48) | ss_cold | extracted, pattern bench, CI |
-| read_access: clock edge to valid Q, whole macro | 5 ns | 3.67 ns | ss_cold | extracted, read bench at five corners on the final netlists (tt 2.28, ff_hot 1.69 ns) |
-| write_release_order: WWL falls before precharge starts | above 0 ns | 0.47 ns | ff_hot | extracted, read bench, final netlists |
-| wlb_before_wordline (own row): WLB falls before WL and WWL rise | above 0 ns | 0.21 ns | ff_hot | extracted, read bench, final netlists |
-| wlb_after_precharge (own row): WLB rises after precharge starts | above 0 ns | 0.34 ns | ff_hot | extracted, read bench, final netlists |
-| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | 19.2 mV with the 9 fF replica (missed); 93.6 mV over 14 samples on the final netlists | ff_hot | extracted, sense bench, CI of 26b1964 and `signoff sim` |
-| sense_margin_zero | 30 mV | 51.0 mV (9 fF replica) | sf_cold | extracted, sense bench, CI |
-| hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | 177.9 mV | ss_cold | extracted, hold bench, CI |
-| write_margin_zero and _one (own rows): mean less 3 sigma of 100 samples | 0 mV | 304.8 / 375.1 mV | sf_cold | schematic cell, write-margin bench, runs/write_margin.txt |
-| active_power: alternating writes and reads at 50 MHz | 200 uW | 199.8 uW (VDD 142.2, VDDA 57.5) | tt | extracted, power bench, `signoff sim`, final netlists |
-| standby_leakage: array, switches, bitlines and NI gates | 300 pA/bit | 200.6 pA/bit (VDDA 190.5, NI gates 10.1) | ff_hot | extracted, standby bench, CI |
+| pattern_typical, pattern: checkerboard and inverse in march order, sleep, wake, 512 scored bits at 50 MHz | 0 bits | 0 at every corner, 512 of 512 bits proven | all | extracted, pattern bench |
+| wake: clock edge that ends sleep to the first correct read output | 40 ns | 33.7 ns (tt 32.3, ff_hot 31.8 ns) | ss_cold | extracted, pattern bench |
+| read_access: clock edge to valid Q, whole macro | 5 ns | 3.67 ns (tt 2.28, ff_hot 1.69 ns) | ss_cold | extracted, read bench |
+| write_release_order, wlb_before_wordline, wlb_after_precharge (own rows) | above 0 ns | 0.47, 0.21 and 0.34 ns | ff_hot | extracted, read bench |
+| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | 80.7 mV | ss_cold | extracted, sense bench |
+| sense_margin_zero | 30 mV | 69.7 mV | sf_cold | extracted, sense bench |
+| hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | 177.9 mV | ss_cold | extracted, hold bench |
+| write_margin_zero and _one (own rows): mean less 3 sigma of 100 samples | 0 mV | 304.8 / 375.1 mV | sf_cold | schematic cell, write-margin bench |
+| active_power: alternating writes and reads at 50 MHz | 200 uW | 199.8 uW | tt | extracted, power bench |
+| standby_leakage: array, switches, bitlines and NI gates | 300 pA/bit | 200.6 pA/bit (VDDA 190.5, NI gates 10.1) | ff_hot | extracted, standby bench |
 | standby_leakage_stretch | 150 pA/bit | not met, same figure | ff_hot | extracted, standby bench |
-| standby_leakage_mismatch_mean (own row): one column, mean of 100 draws | 300 pA/bit | 200.5 pA/bit (sigma 16.5) | ff_hot | extracted, hold bench, CI |
-| standby_start: settled transient against the operating point | 20 mV | 6.4 mV | ss_cold | extracted, standby bench, CI |
-| model_agreement | 20 % | not built | | |
-| sequencer rows (bench, reset, routing, slack) | | not built | | |
+| standby_leakage_mismatch_mean (own row): one column, mean of 100 draws | 300 pA/bit | 200.5 pA/bit (sigma 17) | ff_hot | extracted, hold bench |
+| standby_start: settled transient against the operating point | 20 mV | 6.4 mV | ss_cold | extracted, standby bench |
+| model_agreement: model against the column's operating point | 20 % | 3.9 % (within 1.6 % at the other corners) | ss_cold | model and extracted column, model bench |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | tt | Icarus, RTL and gate netlist |
+| sequencer_routing, setup and hold slack (slow and fast, 5 % derate) | 0, above 0 ns | 0 violations, 5.16 ns, 0.111 ns | tt | OpenROAD flow of sram_ctrl |
 
-Most figures come from a CI run of `make test` on a clean clone of commit 26b1964, which differs from
-this one in four places, each rerun on its own as named: the pattern sleep (10 ms there, 24 ms here), the
-replica bitline load of access_timing (9 fF there, 26 fF here), the read-done delay after SAE (four slow
-stages there, two here) and the offset search span (100 mV there, 150 mV here). That run was stopped once
-the results below were in.
-
-- Pattern: at ss_cold the 10 ms sleep left the drawn column's rails 40.6 mV from their operating point
-  and still drifting 15.6 mV over the last tenth, so the bench failed the wake pass by its own rule,
-  although every bit read right. The drawn rails carry four times the estimated capacitance. With the
-  24 ms sleep a CI run on a clean clone of 44c6c48 gave 0 errors with all 512 bits proven at every
-  corner, a settled sleep (0.17 mV drift and 0.07 mV from the reference at ss_cold) and a wake of
-  33.7 ns at ss_cold.
-- Sense: with SAE timed from a 9 fF replica bitline, sense_margin_one at ff_hot was 19.2 mV (mean 104.8,
-  sigma 28.5 mV over 30 samples), and one sample in 30 at four corners had an offset beyond the 100 mV
-  search span. The offset on the drawn column has a sigma of 16 to 30 mV and a systematic +20 to +48 mV
-  (sense_amp_wiring in signoff/pending). With the replica bitline at 26 fF and the read closed two
-  stages after SAE, 14 samples at ff_hot give 93.6 mV one and 116.8 mV zero (sense bench, `signoff sim`,
-  final netlists). The CI of 44c6c48 gave 87.9 / 127.3 mV at tt and 93.2 / 111.5 mV at ff_hot over 30
-  samples, and one ss_cold sample stopped because the output latch still lagged the StrongARM at the end
-  of a search run. The search now decides from the StrongARM itself, and 28 samples at ss_cold then give
-  80.1 / 85.0 mV (`signoff sim`).
-- Active power: the later SAE alone raised it to 201.2 uW at tt. Closing the read two stages after SAE
-  instead of four brings it to 199.8 uW (power bench, `signoff sim`, final netlists), which meets the
-  row with little to spare.
-- Read access, the order rows and the write margin come from the runs named in the table, on the final
-  netlists.
+The model also gives, at each corner's own temperature, a wake energy of 5.7 to 9.1 pJ and a break-even
+sleep of 8.7 us at ff_hot, 0.43 ms at tt and 6.4 ms at ss_cold (model bench, same run). The hold and sense
+failure probabilities are in the datasheet.
 
 The drawn column (signoff/column.toml) passes the kit's KLayout DRC with no error and LVS in Magic and
-netgen (158 devices), and its own read bench at all five corners: bitline split 0.25 ns after WL of
-74.8 mV at ss_cold against at least 40 mV, sense enable to Q 1012 ps against at most 1500 ps, no wrong
-read. Both planted faults are caught, the layout one by DRC (LU.b) and the circuit one, a sense
-amplifier input pair at a fifth of its width, by a wrong read at ss_cold. layout/rules.py finds no LU.b
-or wide-metal spacing violation (worst distance to a substrate tie 11.5 um).
+netgen (158 devices), and its own read bench at all five corners. layout/rules.py finds no LU.b or
+wide-metal spacing violation (worst distance to a substrate tie 11.5 um). Area is reported, not bound:
+the drawn column is 11.36 by 98.05 um (1114 um2), and the macro would take about 0.02 mm2, an estimate
+that assumes the columns abut at the drawn width.
 
-Area is reported, not bound. The drawn column is 11.36 by 98.05 um (1114 um2, `column.area_um2`). Sixteen
-such columns with the decoder, wordline drivers, access timing and control logic beside them would take
-about 0.02 mm2, an estimate that assumes the columns abut at the drawn width.
-
-The standby bench also prints the periphery current on VDD, which is reported and not bound:
-5958 pA/bit at ff_hot and 98.6 pA/bit at tt (standby bench, extracted column). doc/periphery_standby.rst splits it by block.
+The planted faults are caught: a missing substrate tie by DRC, a sense input pair at a fifth of its width
+by a wrong read (signoff/column.toml), READY raised without the wake count by the sequencer bench, and the
+lower main switch drawn ten times wide by the standby mismatch-mean row (462.6 pA/bit against 300).
 
 Corner crossings (ss_hot, ff_cold, sf_hot, fs_cold) were run once outside CI with each block's shortest
-bench: hold, sense, write margin and the column read hold their rows at every crossing
-(runs/crossings.txt). The clock held high for 1 us after a read at ff_hot leaves the wordlines closed
-and WLB high, and the next reads are right (runs/dr8.txt).
+bench (runs/crossings.txt), and the clock held high for 1 us after a read at ff_hot (runs/dr8.txt).
 
 ## Commands
 
@@ -127,6 +99,9 @@ and WLB high, and the next reads are right (runs/dr8.txt).
 | `make periphery-standby` | VDD current of the sleeping macro block by block, into runs/periphery_standby.csv |
 | `make dr8` | the clock held high for 1 us after a read at ff_hot |
 | `make crossings` | each block's shortest bench at ss_hot, ff_cold, sf_hot and fs_cold, into runs/crossings.txt |
+| `make hold-sweep` | hold SNM over 30 samples at forced cell voltages at tt, ss_cold and fs_hot, into runs/hold_sweep.csv |
+| `make model-sweep` | the model bench at every corner and -20, 27 and 85 C, into runs/model_sweep.csv |
+| `make datasheet RUN="..."` | the datasheet's tables from the last `signoff run` and the two sweeps, and its plots |
 
 CI runs `.ci/run`, which installs what the checks need and calls `make test`.
 
@@ -135,7 +110,8 @@ CI runs `.ci/run`, which installs what the checks need and calls `make test`.
 - `signoff`, the sign-off command of this machine. It runs the benches at every corner and judges each
   figure against the locked limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means
   that everything that failed is on the pending list.
-- ngspice 45 with the kit's OSDI models, Yosys with read_slang built in, Python 3 with numpy, pytest and
-  the klayout module.
+- ngspice 45 with the kit's OSDI models, Yosys with read_slang built in (synthesis and `write_spice`),
+  Icarus Verilog for the sequencer's bench, and OpenROAD with the flow in `$FLOW_HOME` for sram_ctrl.
+- Python 3 with numpy, pytest and the klayout module; matplotlib for `make datasheet` only.
 - KLayout with the kit's PCell library, Magic and netgen, which signoff runs for DRC, LVS and extraction.
 - The IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk).
