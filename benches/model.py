@@ -1,4 +1,3 @@
-"""Standby model of the column against its transistors, at one corner."""
 import os
 import re
 import subprocess
