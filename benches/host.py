@@ -303,7 +303,9 @@ def macro(host, title, vectors):
 
 def simulate(host, saves, max_step=ACTIVE_STEP):
     end = host.time
-    lines = ["", ".option klu", ".control", "set num_threads=1"]
+    # Gear integration: trapezoidal steps stopped the power deck on a timestep too small at the fs_cold
+    # crossing, and gear ran the pattern deck in the same time with the same result.
+    lines = ["", ".option klu method=gear", ".control", "set num_threads=1"]
     lines += ["save " + " ".join(saves[:8])] + ["+ " + " ".join(saves[start:start + 8])
                                                  for start in range(8, len(saves), 8)]
     lines += [f"tran 50p {end * 1e9:.3f}n 0 {max_step}",

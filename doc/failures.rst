@@ -124,8 +124,11 @@ The pattern bench's sleep at a 10 us maximum step stopped on a timestep too smal
 ss_cold, and a clock typed as a PULSE source stopped the whole macro at a rising edge. Both run with
 trapezoidal integration and KLU. The sleep keeps a 2 us step and the clock is typed out as a PWL source
 like the other inputs. The power bench at the fs_cold crossing still stopped once on a timestep too
-small, and the same deck with gear ran through (runs/crossings.txt), so the decks' integration method
-stays open in signoff/pending.
+small, and the same deck with gear ran through (runs/crossings.txt). The whole-macro decks now use gear.
+Run with gear on a loaded machine (``signoff sim``, one corner each), the pattern deck took 40.0 min at tt
+and 40.5 min at ss_cold against 38.2 and 41.6 min with trapezoidal steps in the same load, read every bit
+right and woke in 32.3 and 33.6 ns against 32.3 and 33.7 ns. The read deck's access at tt came out at
+2.15 ns against 2.28 ns; we did not trace where the two methods part.
 
 Reference cells left metastable
 -------------------------------
