@@ -21,9 +21,9 @@ COLUMNS = 16
 BITS = 256
 CLOCK_PERIOD = 20e-9  # s
 # Active power of the whole macro at tt with alternating reads and writes, from the power bench in
-# the CI run of 26b1964. The first access after a wake is taken as one such cycle, scaled by the
+# the CI run of 34e03b6. The first access after a wake is taken as one such cycle, scaled by the
 # square of the supply at other corners.
-ACTIVE_POWER_TT = 199.8e-6  # W
+ACTIVE_POWER_TT = 197.4e-6  # W
 DATA = (0,) * column_model.ROWS  # the standby bench's data, all zeros
 TIMEOUT = 600  # s for one ngspice run
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)

@@ -14,8 +14,8 @@ READY after a one-cycle wake count.
 Every figure below names its run and its source:
 
 - *extracted*: the drawn column simulated from its Magic extraction, with the decoder, wordline
-  drivers and access timing as schematics with estimated wire loads and the control logic as kit cells;
-- *schematic*: the hand-written netlists with estimated wire loads;
+  drivers and access timing as schematics with estimated wire loads and the control logic as kit cells.
+- *schematic*: the hand-written netlists with estimated wire loads.
 - *model*: the Python model in model/, whose device tables come from block simulations at the corner
   in hand (benches/model.py).
 
@@ -30,7 +30,7 @@ Pins
      - Function
    * - CLK
      - input
-     - clock, 50 MHz; every input is sampled on the rising edge, and CLK may stop only while low
+     - clock, 50 MHz. Every input is sampled on the rising edge, and CLK may stop only while low.
    * - RST_N
      - input
      - asynchronous reset of the control logic, active low
@@ -60,7 +60,7 @@ Pins
      - periphery and control logic, 1.2 V
    * - VDDA
      - supply
-     - upper switches and the n-wells of the array, 1.2 V; its current is the standby figure
+     - upper switches and the n-wells of the array, 1.2 V. Its current is the standby figure.
    * - VSS
      - supply
      - ground and substrate
@@ -71,7 +71,7 @@ Operation
 **Read.** CE high and WE low at a rising edge start a read of word A. The row's WLB falls first, so NI is
 off whenever the row is open, then WL rises and the cell discharges BLB against the reference stack on
 BL. A replica bitline of 26 fF fires the sense amplifier, the result is latched into Q, and the row
-closes by itself: WL falls, precharge starts and WLB rises, in that order. Q is valid within 5 ns of the
+closes by itself. WL falls first, then precharge starts, then WLB rises. Q is valid within 5 ns of the
 edge at every corner and stays until the next read.
 
 **Write.** CE and WE high at a rising edge write D into word A. WL and WWL stay high until shortly before
@@ -96,8 +96,9 @@ first falling edge after RST_N is released.
 
 .. figure:: sleep_wake.png
 
-   Sleep entry and wake at 50 MHz (tools/plots.py). The sleep is drawn short; in silicon the clock stays
-   stopped until the rails have settled.
+   Sleep entry and wake at 50 MHz, drawn from the sequencer's edges by tools/plots.py and not simulated.
+   The sleep is drawn short. The clock must stay stopped until the rails have settled, which takes
+   milliseconds on cold silicon.
 
 Results per corner
 ------------------
@@ -115,9 +116,11 @@ by block.
 Area
 ~~~~
 
-The drawn column is 11.36 by 98.05 um (1114 um2). Sixteen such columns with the decoder, wordline
-drivers, access timing and control logic beside them would take about 0.02 mm2. This is an estimate,
-because only the column is drawn and its periphery is wider than the cell (column_pitch in
+The drawn column is 11.36 by 98.05 um (1114 um2, signoff/column.toml). Only the column is drawn, so the
+macro's area is an estimate. Sixteen columns take 0.0178 mm2. The control logic's cells take 0.0013 mm2
+(instance area in the OpenROAD flow of sram_ctrl). The decoder, wordline drivers and access timing hold
+about 580 devices, which we take at 2 um2 each, or 0.0012 mm2. The macro would then take about
+0.020 mm2, with the columns abutting at their drawn width, which is wider than the cell (column_pitch in
 signoff/pending).
 
 .. figure:: column_layout.png
@@ -151,7 +154,7 @@ The model bench compares it with the operating point of the same extracted colum
 Across the five corners and three temperatures (-20, 27 and 85 C) the model lies within 4 % of the
 transistors, and its rails within 4 mV of theirs (runs/model_sweep.csv). The largest error, 3.9 %, is at
 ss_cold and -20 C, where the gate current of the NI devices on WLB is 40 % of the figure. Note that the
-model bench compares the model with the column's own operating point at the corner; the standby bench
+model bench compares the model with the column's own operating point at the corner. The standby bench
 runs the whole macro from active into sleep, and at ss_cold its transient still lies 6.4 mV from that
 operating point after 15 ms, so its figure there is 9 % lower (0.157 against 0.173 pA/bit).
 
@@ -163,11 +166,12 @@ fs_hot, 24 of 30 cells at 0.2 V did not hold at all, so no Gaussian is fitted th
 .. figure:: hold_snm.png
 
    Hold SNM against VDDC - VSSC (mean and mean less three sigma over 30 samples, extracted column).
-   The dotted lines mark each corner's standby cell voltage; the red line is the 45 mV limit.
+   The dotted lines mark each corner's standby cell voltage, and the red line is the 45 mV limit.
 
 **Sense failure.** A read of a one fails when the sense amplifier's offset lies above the bitline split,
-and a zero when it lies below minus the split. With the split's mean and the offset's mean and sigma
-from the sense bench, the failure probability of each read is Q((split -/+ mean) / sigma).
+and a zero when it lies below minus the split. With the means and sigmas of split and offset over the
+sense bench's samples, the failure probability of each read is Q((split -/+ offset) / sigma), where sigma
+adds the two sigmas in quadrature.
 
 **Wake energy and break-even.** Waking recharges VDDC and discharges VSSC of the sixteen columns,
 drives the switch gates, runs the sequencer for the two cycles of entry and the two of wake, and
@@ -179,13 +183,20 @@ powers from the model's current balance (the awake one with VDDC at the supply a
 
 .. include:: model_results.rst
 
-At the standby rails no corner comes near a hold failure, because the SNM's mean lies 30 sigma or more
-above zero. The Gaussian tail stays below one cell in 10^9 down to about 0.22 V at tt and at every swept
-voltage from 0.2 V at ss_cold. At fs_hot the cells hold with margin from 0.3 V, while at 0.2 V 24 of 30
-lost their data. The sense amplifier's worst read is a zero at sf_cold,
-where the offset's sigma of 24 mV leaves the 127 mV split at about six sigma (1.2e-9 per read of a bit).
-The break-even sleep is under 10 us on fast, hot silicon, where leakage dominates, and 6.4 ms on slow,
-cold silicon, so a sensor that sleeps for most of a 33 ms frame saves energy at every corner.
+At the settled standby rails no corner comes near a hold failure. There the hold bench, with mismatch on
+the cells and the switches, puts the SNM's mean 16 sigma or more above zero (225 mV with a sigma of
+14 mV at fs_hot). The sweep holds the rails fixed, so its sigma of 5 to 8 mV leaves out the switches'
+mismatch, and it was run at tt, ss_cold and fs_hot only. Its Gaussian tail stays below one cell in 10^9
+down to about 0.22 V at tt and at every swept voltage from 0.2 V at ss_cold. At fs_hot the cells hold
+with margin from 0.3 V, while at 0.2 V 24 of 30 lost their data. The sense amplifier's worst read is a one at ss_cold. There the split of 158 mV (sigma 20 mV) and the
+offset of 18 mV (sigma 15 mV) leave the mean 5.6 combined sigmas from a wrong read, or 1.4e-8 per read of a
+bit. The model takes split and offset as independent, which is pessimistic here, because the sense
+bench's own margin, split less offset per sample, has a sigma of 20 mV against the 25 mV that the two add
+up to.
+The break-even sleep is under 10 us on fast, hot silicon, where leakage dominates, and 4.3 ms on slow,
+cold silicon. A sensor at 30 frames per second that sleeps for most of each 33 ms frame therefore saves
+energy at every corner.
+
 Changes from the published switch
 ---------------------------------
 
@@ -195,14 +206,15 @@ in a 45 nm process. We changed the following, and why:
 
 - **Devices.** Every device is sg13_lv in IHP SG13G2. The published cell is in a 45 nm process that is
   not on this machine.
-- **Leakage mechanism.** The published figures are dominated by gate leakage at 27 C. On sg13_lv at
-  85 C subthreshold current dominates, so the switches are sized for subthreshold leakage on fast, hot
-  silicon. Gate tunnelling still matters on cold silicon, where the NI gates on WLB carry a third of the
-  standby current, so the standby figure counts the WLB gate current.
+- **Leakage mechanism.** The published figures are taken at 27 C, where the thesis names gate leakage
+  the prevailing mechanism (section 4.7), and its switches are judged largely by the gate leakage they
+  remove. On sg13_lv at 85 C subthreshold current dominates, so the switches are sized for subthreshold
+  leakage on fast, hot silicon. Gate tunnelling still matters on cold silicon, where the NI gates on WLB
+  carry up to 40 % of the standby current, so the standby figure counts the WLB gate current.
 - **Weak devices.** The published switches put two weakly-on devices in series on each rail. We use one
-  per rail with its body biased: the upper one is an NMOS follower with its body on VSS, and the lower
-  one a PMOS follower on the VDDA n-well. The reverse body bias sets the standby drop, and one device
-  settles the rails faster on cold silicon (doc/switch_study.rst).
+  per rail with its body biased. The upper one is an NMOS follower with its body on VSS, and the lower
+  one a PMOS follower on the VDDA n-well. The reverse body bias sets the standby drop, and two thresholds
+  per switch would leave too little of 1.08 V across the cell at -20 C (doc/switch_study.rst).
 - **Per-column switches.** Each column carries its own pair, so a column is a self-contained slice that
   is drawn and extracted as one block.
 - **Precharge through sleep.** Precharge is sourced from VDDC and stays on in standby, so the bitlines
@@ -218,6 +230,6 @@ Known limits
 - The standby stretch of 150 pA/bit is not met (200.6 pA/bit at ff_hot). Three recorded attempts are in
   doc/switch_study.rst.
 - The sense amplifier's latch halves carry unequal wire in the drawn column, which adds a systematic
-  offset of +20 to +48 mV; the margins above include it.
+  offset of +20 to +48 mV (doc/failures.rst). The margins above include it.
 - The column periphery is 11.4 um wide against a 3.5 um cell, so the columns would not abut at the cell
   pitch.

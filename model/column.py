@@ -55,17 +55,19 @@ def read_column(text, name="column"):
 
 # STANDBY LEVELS
 
-def standby_levels(data, vdd):
+def standby_levels(data, vdd, awake=False):
     """Rail or level of every net of the column in standby, by net name.
 
     Rails are the names "vddc" and "vssc", solved later. Storage nodes follow the data (a one has
-    Q at VDDC), the NI stack node sits at VSSC, and precharge holds both bitlines at VDDC. Nodes
+    Q at VDDC), the NI stack node sits at VSSC, and precharge holds both bitlines at VDDC. Awake, the
+    switch gates take their other levels. Nodes
     between two off devices (the reference stack, the sense amplifier's tail) take a fixed guess,
     because their devices carry little of the column's current.
     """
     if len(data) != ROWS:
         raise ColumnError(f"{len(data)} data bits for {ROWS} rows")
-    levels = {"vdda": vdd, "vdd": vdd, "vss": 0.0, "slp": vdd, "slp_n": 0.0, "pre_n": 0.0,
+    levels = {"vdda": vdd, "vdd": vdd, "vss": 0.0, "slp": 0.0 if awake else vdd, "slp_n": vdd if awake else 0.0,
+              "pre_n": 0.0,
               "wen": 0.0, "d": 0.0, "rref": 0.0, "sae": 0.0, "vddc": "vddc", "vssc": "vssc",
               "bl": "vddc", "blb": "vddc", "xpw_wenb": vdd, "xpw_db": vdd, "xpw_gbl": 0.0, "xpw_gblb": 0.0,
               "xpw_r3": "vssc", "xpw_r1": "vssc", "xpw_r2": "vssc",
@@ -110,8 +112,8 @@ class Column:
             raise ColumnError(f"no table for a device with {sorted(missing)[0]}")
         self.tables = tables
 
-    def voltage(self, net, vddc, vssc):
-        level = self.levels[net.lower()]
+    def voltage(self, net, vddc, vssc, levels=None):
+        level = (levels or self.levels)[net.lower()]
         return {"vddc": vddc, "vssc": vssc}.get(level, level) if isinstance(level, str) else level
 
     def group(self, net):
@@ -122,12 +124,12 @@ class Column:
             return level
         return "vdda" if net == "vdda" else ("wlb" if net.startswith("wlb") else None)
 
-    def currents(self, vddc, vssc):
+    def currents(self, vddc, vssc, levels=None):
         """Current drawn from VDDC, VSSC, VDDA and the WLB drivers (A) at the given rails."""
         drawn = {"vddc": 0.0, "vssc": 0.0, "vdda": 0.0, "wlb": 0.0}
         for device in self.devices:
             nets = (device.drain, device.gate, device.source, device.bulk)
-            volts = [self.voltage(net, vddc, vssc) for net in nets]
+            volts = [self.voltage(net, vddc, vssc, levels) for net in nets]
             terminal = self.tables[device.parameters].currents(*volts)
             for net, name in zip(nets, ("drain", "gate", "source", "bulk")):
                 rail = self.group(net)
@@ -168,5 +170,6 @@ class Column:
 
     def awake_per_bit(self):
         """Current per bit (A) with the main switches closed: VDDC at the supply and VSSC at ground."""
-        drawn = self.currents(self.vdd, 0.0)
+        awake = dict(self.levels, slp=0.0, slp_n=self.vdd)
+        drawn = self.currents(self.vdd, 0.0, awake)
         return (drawn["vddc"] + drawn["vdda"] + drawn["wlb"]) / ROWS

@@ -5,15 +5,6 @@ def relative_error_pct(model, reference):
     return abs(model - reference) / reference * 100.0
 
 
-def supply_energy(time, currents, volts):
-    """Energy that sources at `volts` deliver over a transient, from the currents they supply."""
-    total = 0.0
-    for current in currents:
-        for index in range(1, len(time)):
-            total += 0.5 * (current[index] + current[index - 1]) * (time[index] - time[index - 1])
-    return total * volts
-
-
 def wake_energy(column_energy, columns, sequencer_energy, access_energy):
     """Energy of one wake: the virtual rails of every column, the sequencer's cycles and the first access."""
     return {"rails": column_energy * columns, "sequencer": sequencer_energy, "access": access_energy,

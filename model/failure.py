@@ -48,18 +48,19 @@ class HoldMargin:
 
 # SENSE
 
-def read_failure(split, offset_mean, offset_sigma, data):
+def read_failure(split, offset_mean, offset_sigma, data, split_sigma=0.0):
     """Probability that a read of `data` returns the wrong bit.
 
     The offset is the bitline difference BL - BLB at which the sense amplifier flips, and the split
     is the size of the difference that the cell makes at sense enable. A one is read wrong when the
-    offset lies above its split, and a zero when the offset lies below minus its split.
+    offset lies above its split, and a zero when the offset lies below minus its split. Split and
+    offset vary independently, so their sigmas add in quadrature.
     """
-    if offset_sigma <= 0:
-        raise ValueError("the offset sigma is not positive")
+    if offset_sigma <= 0 or split_sigma < 0:
+        raise ValueError("the offset sigma is not positive, or the split sigma is negative")
     if split < 0:
         raise ValueError("a split is a size and cannot be negative")
     if data not in (0, 1):
         raise ValueError(f"data {data!r} is not a bit")
     reach = split - offset_mean if data else split + offset_mean
-    return normal_tail(reach / offset_sigma)
+    return normal_tail(reach / math.hypot(offset_sigma, split_sigma))

@@ -165,6 +165,8 @@ def test_read_failure_sides():
     assert failure.read_failure(40, 10, 10, 0) == pytest.approx(failure.normal_tail(5.0))
     assert failure.read_failure(40, -10, 10, 0) == pytest.approx(failure.normal_tail(3.0))
     assert failure.read_failure(40, -10, 10, 1) == pytest.approx(failure.normal_tail(5.0))
+    # a split sigma of 7.5 mV beside an offset sigma of 10 mV makes 12.5 mV, so 40 mV is 2.4 sigma
+    assert failure.read_failure(40, 10, 10, 1, split_sigma=7.5) == pytest.approx(failure.normal_tail(2.4))
     with pytest.raises(ValueError):
         failure.read_failure(40, 0, 0, 1)
     with pytest.raises(ValueError):
@@ -172,11 +174,6 @@ def test_read_failure_sides():
 
 
 # ENERGY
-
-def test_supply_energy():
-    time = [0.0, 1e-9, 2e-9]
-    assert energy.supply_energy(time, [[0.0, 1e-3, 0.0]], 1.2) == pytest.approx(1.2e-12)
-
 
 def test_break_even():
     # 10 pJ of overhead saved at 100 nW: 100 us

@@ -116,20 +116,9 @@ def build(spec, column_report):
                      f"{number(one[0])} / {number(one[1], 2)}", number(one[0] - 3 * one[1]),
                      f"{number(zero[0])} / {number(zero[1], 2)}", number(zero[0] - 3 * zero[1])])
     sections.append(("Hold and sense margins", "extracted column, hold and sense benches", table(
-        ["Corner", "Cell voltage (V)", "Hold SNM mean / sigma (mV)", "Hold SNM, mean - 3 sigma",
-         "Sense margin one, mean / sigma (mV)", "one, mean - 3 sigma", "Sense margin zero, mean / sigma (mV)",
-         "zero, mean - 3 sigma"], rows)))
-
-    rows = [[corner, number(per_corner[corner]["model"]["wake_rails_pj"]),
-             number(per_corner[corner]["model"]["wake_sequencer_pj"]),
-             number(per_corner[corner]["model"]["wake_access_pj"]),
-             number(per_corner[corner]["model"]["wake_energy_pj"]),
-             number(per_corner[corner]["model"]["awake_pa_per_bit"]),
-             number(per_corner[corner]["model"]["break_even_us"])] for corner in CORNERS]
-    sections.append(("Wake energy and break-even sleep", "model bench (model, with wake and sequencer transients)",
-                     table(
-        ["Corner", "Rails of 16 columns (pJ)", "Sequencer (pJ)", "First access (pJ)", "Wake (pJ)",
-         "Awake, clock stopped (pA/bit)", "Break-even sleep (us)"], rows)))
+        ["Corner", "Cell voltage (V)", "Hold SNM mean / sigma (mV)", "Hold SNM, mean - 3 sigma (mV)",
+         "Sense margin one, mean / sigma (mV)", "one, mean - 3 sigma (mV)", "Sense margin zero, mean / sigma (mV)",
+         "zero, mean - 3 sigma (mV)"], rows)))
 
     flow = nominal(spec, "seq_flow", "tt")
     logic = nominal(spec, "seq", "tt")

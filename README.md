@@ -46,20 +46,20 @@ simulated from its Magic extraction while the decoder, wordline drivers, access 
 stay schematic (with estimated wire loads) or kit cells; *model* means the Python model in model/. Rows
 that are not met, and findings still open, are listed in signoff/pending.
 
-Unless named otherwise, the figures below come from the signoff run of commit 5274a1f (`make test` in the
-work tree, every row met).
+Unless named otherwise, the figures below come from the CI run of commit 34e03b6 (`.ci/run` on a clean
+clone, SIGNOFF PASS on both configurations, every binding row met).
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
 | pattern_typical, pattern: checkerboard and inverse in march order, sleep, wake, 512 scored bits at 50 MHz | 0 bits | 0 at every corner, 512 of 512 bits proven | all | extracted, pattern bench |
-| wake: clock edge that ends sleep to the first correct read output | 40 ns | 33.7 ns (tt 32.3, ff_hot 31.8 ns) | ss_cold | extracted, pattern bench |
-| read_access: clock edge to valid Q, whole macro | 5 ns | 3.67 ns (tt 2.28, ff_hot 1.69 ns) | ss_cold | extracted, read bench |
-| write_release_order, wlb_before_wordline, wlb_after_precharge (own rows) | above 0 ns | 0.47, 0.21 and 0.34 ns | ff_hot | extracted, read bench |
+| wake: clock edge that ends sleep to the first correct read output | 40 ns | 33.6 ns (tt 32.3, ff_hot 31.7 ns) | ss_cold | extracted, pattern bench |
+| read_access: clock edge to valid Q, whole macro | 5 ns | 3.41 ns (tt 2.15, ff_hot 1.58 ns) | ss_cold | extracted, read bench |
+| write_release_order, wlb_before_wordline, wlb_after_precharge (own rows) | above 0 ns | 0.42, 0.17 and 0.33 ns | ff_hot, sf_cold, ff_hot | extracted, read bench |
 | sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | 80.7 mV | ss_cold | extracted, sense bench |
 | sense_margin_zero | 30 mV | 69.7 mV | sf_cold | extracted, sense bench |
 | hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | 177.9 mV | ss_cold | extracted, hold bench |
 | write_margin_zero and _one (own rows): mean less 3 sigma of 100 samples | 0 mV | 304.8 / 375.1 mV | sf_cold | schematic cell, write-margin bench |
-| active_power: alternating writes and reads at 50 MHz | 200 uW | 199.8 uW | tt | extracted, power bench |
+| active_power: alternating writes and reads at 50 MHz | 200 uW | 197.4 uW | tt | extracted, power bench |
 | standby_leakage: array, switches, bitlines and NI gates | 300 pA/bit | 200.6 pA/bit (VDDA 190.5, NI gates 10.1) | ff_hot | extracted, standby bench |
 | standby_leakage_stretch | 150 pA/bit | not met, same figure | ff_hot | extracted, standby bench |
 | standby_leakage_mismatch_mean (own row): one column, mean of 100 draws | 300 pA/bit | 200.5 pA/bit (sigma 17) | ff_hot | extracted, hold bench |
@@ -69,8 +69,8 @@ work tree, every row met).
 | sequencer_routing, setup and hold slack (slow and fast, 5 % derate) | 0, above 0 ns | 0 violations, 5.16 ns, 0.111 ns | tt | OpenROAD flow of sram_ctrl |
 
 The model also gives, at each corner's own temperature, a wake energy of 5.7 to 9.1 pJ and a break-even
-sleep of 8.7 us at ff_hot, 0.43 ms at tt and 6.4 ms at ss_cold (model bench, same run). The hold and sense
-failure probabilities are in the datasheet.
+sleep of 8.6 us at ff_hot, 0.37 ms at tt and 4.3 ms at ss_cold (runs/model_sweep.csv, `make model-sweep`).
+The hold and sense failure probabilities are in the datasheet.
 
 The drawn column (signoff/column.toml) passes the kit's KLayout DRC with no error and LVS in Magic and
 netgen (158 devices), and its own read bench at all five corners. layout/rules.py finds no LU.b or
