@@ -9,8 +9,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))  # after the model package, which shares the name of this file
 from model import column as column_model  # noqa: E402
 from model import devices, energy  # noqa: E402
+from sense import BenchError, settings  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "model_column.sp"
 WAKE = ROOT / "benches" / "model_wake.sp"
@@ -28,25 +30,6 @@ DATA = (0,) * column_model.ROWS  # the standby bench's data, all zeros
 TIMEOUT = 600  # s for one ngspice run
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
 FAILURE = re.compile(r"\berror\b|abort|too small|undefined|cannot|could not|unknown|fatal|not found", re.I)
-
-
-class BenchError(Exception):
-    pass
-
-
-def settings(environment):
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not environment.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}, not a number") from None
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(environment[name]).is_file():
-            raise BenchError(f"{name} names {environment[name]}, which does not exist")
-    return Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], vdd
 
 
 def ngspice(folder, name, deck):
