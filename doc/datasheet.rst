@@ -188,11 +188,14 @@ the cells and the switches, puts the SNM's mean 16 sigma or more above zero (225
 14 mV at fs_hot). The sweep holds the rails fixed, so its sigma of 5 to 8 mV leaves out the switches'
 mismatch, and it was run at tt, ss_cold and fs_hot only. Its Gaussian tail stays below one cell in 10^9
 down to about 0.22 V at tt and at every swept voltage from 0.2 V at ss_cold. At fs_hot the cells hold
-with margin from 0.3 V, while at 0.2 V 24 of 30 lost their data. The sense amplifier's worst read is a one at ss_cold. There the split of 158 mV (sigma 20 mV) and the
-offset of 18 mV (sigma 15 mV) leave the mean 5.6 combined sigmas from a wrong read, or 1.4e-8 per read of a
-bit. The model takes split and offset as independent, which is pessimistic here, because the sense
-bench's own margin, split less offset per sample, has a sigma of 20 mV against the 25 mV that the two add
-up to.
+with margin from 0.3 V, while at 0.2 V 24 of 30 lost their data.
+
+The sense amplifier's worst read is a one at ss_cold. There the split of 158 mV (sigma 20 mV) and the
+offset of 18 mV (sigma 15 mV) leave the mean 5.6 combined sigmas from a wrong read, or 1.4e-8 per read
+of a bit. The model takes split and offset as independent, which is pessimistic here, because the sense
+bench's own margin, split less offset per sample, has a sigma of 20 mV against the 25 mV that the two
+add up to.
+
 The break-even sleep is under 10 us on fast, hot silicon, where leakage dominates, and 4.3 ms on slow,
 cold silicon. A sensor at 30 frames per second that sleeps for most of each 33 ms frame therefore saves
 energy at every corner.
