@@ -1,14 +1,21 @@
 .subckt access_timing CLK GO WE_Q PRE_N WLE WWLE WEN RREF SAE ROWEN VDD VSS
 
-* CLOCK DELAY, COVERS CLOCK-TO-Q AND PREDECODE
+* CLOCK DELAY, HOLDS THE WINDOW SHUT UNTIL GO AND A_Q HAVE SETTLED
+* With four stages CKD rose together with GO at ss_cold and 10 ps ahead of A_Q, so a GO falling after
+* an access left EN only 8 ps from a glitch. Six stages put CKD after both flip-flop outputs at every
+* corner. The predecode is covered later, by ROWEN and the decoder's enable buffer.
 XPC0 CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNC0 CLKB CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPC1 CK1 CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNC1 CK1 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.6u l=0.25u          $ long l for delay
 XNC2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XPC3 CKD CK2 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XNC3 CKD CK2 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
+XPC3 CK3 CK2 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
+XNC3 CK3 CK2 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
+XPC4 CK4 CK3 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
+XNC4 CK4 CK3 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
+XPC5 CKD CK4 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
+XNC5 CKD CK4 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
 
 * WRITE ENABLE COMPLEMENT
 XPWE WEB WE_Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u
