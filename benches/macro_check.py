@@ -101,22 +101,29 @@ def pattern(folder, vdd):
 def read(folder, vdd):
     schedule = host.read_host()
     errors, proven = count_errors(schedule, samples(folder / "q_samples.txt"), vdd)
-    access_ns, release_ns, wordline_ns, droop_mv, lift_mv, closing_ns = numbers(folder / "read.txt", 6)
+    access_ns, release_ns, wordline_ns, droop_mv, lift_mv, closing_ns, select_ns = numbers(folder / "read.txt", 7)
     wrong = sum(errors.values()) + scored_bits(schedule) - proven
     if wrong or access_ns <= 0:
         access_ns = UNMEASURED     # a wrong or missing Q has no access time
     return {"access_ns": access_ns, "wwl_to_precharge_ns": release_ns, "wlb_to_wl_ns": wordline_ns,
-            "vddc_droop_mv": droop_mv, "vssc_lift_mv": lift_mv, "precharge_to_wlb_ns": closing_ns,
+            "vddc_droop_mv": droop_mv, "vssc_lift_mv": lift_mv, "vddc_droop_pct": share(droop_mv, vdd),
+            "vssc_lift_pct": share(lift_mv, vdd), "precharge_to_wlb_ns": closing_ns, "sel_to_wl_ns": select_ns,
             "proven_bits": proven, "errors": wrong}
 
 
+def share(millivolts, vdd):
+    """Percent of the supply."""
+    return millivolts / (10 * vdd)
+
+
 def power(folder, vdd):
-    # the alternating words do not change every Q, so only wrong bits count here
-    errors, _ = count_errors(host.power_host(), samples(folder / "q_samples.txt"), vdd)
+    schedule = host.power_host()
+    errors, proven = count_errors(schedule, samples(folder / "q_samples.txt"), vdd)
     total_uw, vdd_uw, vdda_uw = numbers(folder / "power.txt", 3)
-    if sum(errors.values()) or total_uw <= 0:
+    wrong = sum(errors.values()) + scored_bits(schedule) - proven
+    if wrong or total_uw <= 0:
         total_uw = UNMEASURED      # power of a macro that did not read back is not its active power
-    return {"active_uw": total_uw, "vdd_uw": vdd_uw, "vdda_uw": vdda_uw, "errors": sum(errors.values())}
+    return {"active_uw": total_uw, "vdd_uw": vdd_uw, "vdda_uw": vdda_uw, "proven_bits": proven, "errors": wrong}
 
 
 BENCHES = {"pattern": pattern, "read": read, "power": power}

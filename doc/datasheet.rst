@@ -30,7 +30,8 @@ Pins
      - Function
    * - CLK
      - input
-     - clock, 50 MHz. Every input is sampled on the rising edge, and CLK may stop only while low.
+     - clock, 50 MHz. CE, WE, A and D are sampled on the rising edge and SLEEP on the falling edge. CLK
+       may stop only while low.
    * - RST_N
      - input
      - asynchronous reset of the control logic, active low
@@ -51,7 +52,7 @@ Pins
      - read data, held until the next read
    * - SLEEP
      - input
-     - standby request
+     - standby request, sampled on the falling edge
    * - READY
      - output
      - high when the access presented at the next rising edge will be served
@@ -60,7 +61,8 @@ Pins
      - periphery and control logic, 1.2 V
    * - VDDA
      - supply
-     - upper switches and the n-wells of the array, 1.2 V. Its current is the standby figure.
+     - upper switches, their gate drivers and the n-wells of the array, 1.2 V. Its current is the
+       standby figure.
    * - VSS
      - supply
      - ground and substrate
@@ -82,7 +84,9 @@ precharge starts, so a written zero is not lifted.
 next rising edge on. At the next falling edge (F1) SLP rises and SLP_N falls. The main switches open and
 the weak devices of the switches set the rails, which settle within milliseconds on cold silicon.
 Precharge stays on from VDDC, so the bitlines follow VDDC down and no bitline floats. The host may
-then stop CLK low.
+then stop CLK low, but not before F1. READY falls a cycle ahead of the switches, so a host that stops
+the clock as soon as READY falls leaves the main switches on and the array awake (1.6 against 0.2 nA
+per bit at ff_hot).
 
 **Sleep.** With the clock stopped, the array draws only its leakage from VDDA. The periphery on VDD
 stays powered, holds every wordline low and WLB high, and its leakage is reported apart.

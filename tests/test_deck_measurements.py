@@ -208,6 +208,49 @@ def test_wlb_before_precharge_reads_negative(tmp_path):
     assert closing_ns == pytest.approx(-0.200, abs=0.002)
 
 
+# DECODE MARGIN
+
+def select_sources(cycles, lags_ps, stop, glitch=False):
+    """SEL of each row rises at 10.6 ns into its cycle and its WL lags_ps later; a glitch pulses SEL first."""
+    sources = []
+    for cycle, lag in zip(cycles, lags_ps):
+        rise = cycle.start + 10.6 * NS
+        points = [(0, 0)]
+        if glitch:
+            points += [(rise - 0.4 * NS, 0), (rise - 0.35 * NS, VDD), (rise - 0.25 * NS, VDD), (rise - 0.2 * NS, 0)]
+        points += [(rise - 50e-12, 0), (rise + 50e-12, VDD), (rise + 4 * NS, VDD), (rise + 4.1 * NS, 0), (stop, 0)]
+        sources.append(source(f"xdut.sel{cycle.address}", points))
+        wl = rise + lag * 1e-12
+        sources.append(source(f"xdut.wl{cycle.address}", [(0, 0), (wl - 50e-12, 0), (wl + 50e-12, VDD),
+                                                           (wl + 2 * NS, VDD), (wl + 2.1 * NS, 0), (stop, 0)]))
+    return sources
+
+
+@pytest.mark.parametrize("lags", [(450, 900), (900, 450)])
+def test_select_takes_the_smaller_access(tmp_path, lags):
+    cycles = [host.Cycle(start=60 * NS, ce=1, address=3), host.Cycle(start=80 * NS, ce=1, address=12)]
+    stop = 120 * NS
+    sources = select_sources(cycles, lags, stop)
+    (select_ns,) = run(tmp_path, sources, host.select_lines(cycles), stop, ["sel_to_wl_ns"], "100n")
+    assert select_ns == pytest.approx(0.450, abs=0.002)
+
+
+def test_select_after_a_glitch_takes_the_last_rise(tmp_path):
+    cycles = [host.Cycle(start=60 * NS, ce=1, address=5)]
+    stop = 100 * NS
+    sources = select_sources(cycles, [600], stop, glitch=True)
+    (select_ns,) = run(tmp_path, sources, host.select_lines(cycles), stop, ["sel_to_wl_ns"], "100n")
+    assert select_ns == pytest.approx(0.600, abs=0.002)
+
+
+def test_select_after_the_wordline_reads_negative(tmp_path):
+    cycles = [host.Cycle(start=60 * NS, ce=1, address=5)]
+    stop = 100 * NS
+    sources = select_sources(cycles, [-300], stop)
+    (select_ns,) = run(tmp_path, sources, host.select_lines(cycles), stop, ["sel_to_wl_ns"], "100n")
+    assert select_ns == pytest.approx(-0.300, abs=0.002)
+
+
 # CELL RAILS
 
 @pytest.mark.parametrize("columns", [(3, 7), (7, 3)])

@@ -143,10 +143,12 @@ def test_unsettled_sleep_fails_the_inverse_pass(tmp_path):
 
 def test_read_bench_figures(tmp_path):
     write_samples(tmp_path, host.read_host())
-    (tmp_path / "read.txt").write_text("3.1 0.8 0.04 120.5 8.2 0.35\n")
+    (tmp_path / "read.txt").write_text("3.1 0.8 0.04 120.5 8.2 0.35 0.61\n")
     result = macro_check.read(tmp_path, VDD)
-    assert result == {"access_ns": 3.1, "wwl_to_precharge_ns": 0.8, "wlb_to_wl_ns": 0.04, "vddc_droop_mv": 120.5,
-                      "vssc_lift_mv": 8.2, "precharge_to_wlb_ns": 0.35, "proven_bits": 48, "errors": 0}
+    assert result == pytest.approx({"access_ns": 3.1, "wwl_to_precharge_ns": 0.8, "wlb_to_wl_ns": 0.04,
+                                    "vddc_droop_mv": 120.5, "vssc_lift_mv": 8.2, "vddc_droop_pct": 10.041667,
+                                    "vssc_lift_pct": 0.683333, "precharge_to_wlb_ns": 0.35, "sel_to_wl_ns": 0.61,
+                                    "proven_bits": 48, "errors": 0})
     write_samples(tmp_path, host.read_host(), flips={("one", 0, 4)})
     assert macro_check.read(tmp_path, VDD)["access_ns"] == macro_check.UNMEASURED
 
@@ -161,7 +163,32 @@ def test_read_bench_measures_the_read_after_a_write():
 def test_power_bench_figures(tmp_path):
     write_samples(tmp_path, host.power_host())
     (tmp_path / "power.txt").write_text("150 90 60\n")
-    assert macro_check.power(tmp_path, VDD)["active_uw"] == 150
+    result = macro_check.power(tmp_path, VDD)
+    assert result["active_uw"] == 150 and result["proven_bits"] == 128 and result["errors"] == 0
+    write_samples(tmp_path, host.power_host(), stuck={("power", 3, 9)})
+    assert macro_check.power(tmp_path, VDD)["active_uw"] == macro_check.UNMEASURED
+
+
+def test_power_window_holds_eight_writes_and_eight_reads():
+    schedule = host.power_host()
+    start, stop = schedule.marks["from"], schedule.marks["to"]
+    assert stop - start == pytest.approx(16 * host.PERIOD)
+    assert (start % host.PERIOD) == pytest.approx(5e-9)
+    inside = [cycle for cycle in schedule.cycles if start < cycle.start + host.PERIOD / 2 < stop]
+    assert sum(cycle.ce and cycle.we for cycle in inside) == 8
+    assert sum(cycle.ce and not cycle.we for cycle in inside) == 8
+
+
+def test_power_words_flip_every_cell_and_every_q():
+    schedule = host.power_host()
+    stored = {}
+    for cycle in schedule.cycles:
+        if cycle.ce and cycle.we:
+            if cycle.start >= schedule.marks["from"] - host.PERIOD:
+                assert stored[cycle.address] == cycle.data ^ 0xFFFF, cycle
+            stored[cycle.address] = cycle.data
+    for read in schedule.reads():
+        assert read.changing == 0xFFFF, read
 
 
 # BAD INPUTS
@@ -198,6 +225,6 @@ def test_short_sleep_file_fails(tmp_path, monkeypatch):
 
 def test_short_read_file_fails(tmp_path, monkeypatch):
     write_samples(tmp_path, host.read_host())
-    (tmp_path / "read.txt").write_text("3.1 0.8\n")
+    (tmp_path / "read.txt").write_text("3.1 0.8 0.04 120.5 8.2 0.35\n")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert macro_check.main(["read", str(tmp_path)]) == 1
