@@ -12,10 +12,13 @@ SAMPLE = 19e-9              # Q is sampled 9 ns after the rising edge
 WORDS = 16
 BITS = 16
 SLEEP_S = 24e-3             # the drawn rails settle at ss_cold within 2 mV per tenth after about 20 ms
-# A 10 us step with trapezoidal integration stopped on a timestep too small 3.7 ms into the sleep at
-# ss_cold, so the sleep keeps a 2 us maximum step.
-SLEEP_STEP = "2u"
+# Gear integration takes the settled sleep in 100 us steps (a 10 us step with trapezoidal integration
+# stopped on a timestep too small at ss_cold).
+SLEEP_STEP = "100u"
 ACTIVE_STEP = "100n"
+# The pattern bench judges bits and the wake, so its time steps may take twice the default truncation
+# error. That moved the read bench's edges by at most 17 ps at tt and saved a fifth of the iterations.
+PATTERN_OPTIONS = "trtol=14"
 POWER_WORD = 0x5555
 POWER_SETTLE = 5e-9        # the power window opens and closes this long after a falling edge
 PASSES = ("checker", "inverse")
@@ -77,8 +80,7 @@ class Host:
 
     def reset(self):
         self.step("reset")
-        self.cycle(rst_n=0)
-        self.cycle(rst_n=0)
+        self.cycle(rst_n=0)         # the first operating point already holds every register in reset
         self.cycle()                # READY rises at the end of this cycle
 
     def write(self, address, data):
@@ -311,15 +313,15 @@ def macro(host, title, vectors):
     return lines
 
 
-def simulate(host, saves, max_step=ACTIVE_STEP):
+def simulate(host, saves, max_step=ACTIVE_STEP, options=""):
     end = host.time
     # Gear integration: trapezoidal steps stopped the power deck on a timestep too small at the fs_cold
     # crossing, and gear ran the pattern deck in the same time with the same result.
-    lines = ["", ".option klu method=gear", ".control", "set num_threads=1"]
+    lines = ["", f".option klu method=gear {options}".rstrip(), ".control", "set num_threads=1"]
     lines += ["save " + " ".join(saves[:8])] + ["+ " + " ".join(saves[start:start + 8])
                                                  for start in range(8, len(saves), 8)]
     lines += [f"tran 50p {end * 1e9:.3f}n 0 {max_step}",
-              "rusage totiter traniter trantime", "let half = v(vdd)[0] / 2"]
+              "rusage totiter traniter tranpoints accept rejected trantime", "let half = v(vdd)[0] / 2"]
     return lines
 
 
@@ -500,7 +502,7 @@ def pattern_deck(sleep_s=SLEEP_S):
         lines.append(f".ic v(xref.xc{row}_{low})=0")
     saves = QSAVES + ["v(clk)", "v(vdd)", "v(xdut.xcol0.vddc)", "v(xdut.xcol0.vssc)",
                       "v(xref.vddc)", "v(xref.vssc)"]
-    lines += simulate(host, saves, SLEEP_STEP)
+    lines += simulate(host, saves, SLEEP_STEP, PATTERN_OPTIONS)
     lines += ["", "* SLEEP RAILS"] + sleep_lines(stop, wake)
     lines.append('echo "$&drift $&offset $&cell_end" > sleep.txt')
     lines += ["", "* WAKE, W0 TO EVERY Q OF THE FIRST READ AT HALF SUPPLY"]
