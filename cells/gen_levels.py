@@ -74,8 +74,7 @@ def macro():
     lines = [NOTE.rstrip(), f".subckt pirstandbyram {ports}", "",
              "* CONTROL",
              f"XCTL CLK RST_N CE WE A0 A1 A2 A3 {bus('D')} SLEEP AQ0 AQ1 AQ2 AQ3 {bus('DQ')} WE_Q GO SLPR SLP_NR READY VDD VSS sram_ctrl",
-             "XBS SLP SLPR VDD VSS sg13g2_buf_4            $ 16 main PMOS gates",
-             "XBSN SLP_N SLP_NR VDD VSS sg13g2_buf_4",
+             "XSW SLPR SLP_NR SLP SLP_N VDDA VSS switch_driver    $ on the switches' own rail",
              "XTIM CLK GO WE_Q PRE_N WLE WWLE WEN RREF SAE ROWEN VDD VSS access_timing",
              f"XDEC AQ0 AQ1 AQ2 AQ3 ROWEN {bus('SEL', ROWS)} VDD VSS row_decoder", "",
              "* WORDLINE DRIVERS"]

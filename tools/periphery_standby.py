@@ -13,7 +13,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEAVES = ("bitcell", "svl_upper", "svl_lower", "precharge_write", "sense_amp", "row_decoder", "wl_driver",
-          "access_timing")
+          "access_timing", "switch_driver")
 
 CORNERS = {
     "tt": ("tt", "typ", 1.2, 27),
@@ -23,8 +23,8 @@ CORNERS = {
     "fs_hot": ("fs", "typ", 1.08, 85),
 }
 
-# macro instances by block; the switch gate buffers count with the control logic
-MACRO_BLOCKS = (("control", r"XCTL|XBS|XBSN"), ("access_timing", r"XTIM"), ("row_decoder", r"XDEC"),
+# macro instances by block; the switch driver sits on VDDA and counts in the standby figure
+MACRO_BLOCKS = (("control", r"XCTL"), ("access_timing", r"XTIM"), ("row_decoder", r"XDEC"),
                 ("wordline_drivers", r"XWL\d+"))
 COLUMN_BLOCKS = (("data_gating", "XPW"), ("sense_amplifiers", "XSA"))
 BLOCKS = [name for name, _ in MACRO_BLOCKS] + [name for name, _ in COLUMN_BLOCKS]
@@ -71,7 +71,7 @@ def deck(corner):
     bench = (ROOT / "benches" / "standby.sp").read_text().splitlines()
     if not bench[0] or bench[0].startswith((".", "*")):
         raise TraceError("benches/standby.sp has no title line")
-    body = [line for line in bench[1:] if not line.startswith((".include", ".param vdd"))]
+    body = [line for line in bench[1:] if not line.startswith((".include", ".param vdd="))]
 
     # average of every meter over the last tenth of the sleep, as the standby figure is taken
     averages = ["", "* BLOCK CURRENTS OVER THE LAST TENTH OF THE SLEEP", "let tenth = time[length(time) - 1] * 0.9"]
