@@ -6,16 +6,19 @@ Standby of the whole macro: power-up, reset, sleep entry, clock stopped, rails s
 
 .option method=gear reltol=1e-4
 .param vdd=1.2
+.param vdd_ratio=1                  $ VDD over VDDA; the higher of the two sits at the corner's supply
+.param vdd_logic={vdd*min(1,vdd_ratio)}
+.param vdd_array={vdd*min(1,1/vdd_ratio)}
 
 * SUPPLIES
 * The macro powers up from 0 V under reset. An operating point at full supply leaves cells and
 * latches metastable, and the transient then stops on a timestep too small.
-VVDD VDD 0 PWL(0 0 5n {vdd})
-VVDDA VDDA 0 PWL(0 0 5n {vdd})
-VBENCH VB 0 PWL(0 0 5n {vdd})
-VREFD REFD 0 {vdd}
-VREFA REFA 0 {vdd}
-VREFW REFW 0 {vdd}                  $ NI gates of the reference column, apart so their current is counted
+VVDD VDD 0 PWL(0 0 5n {vdd_logic})
+VVDDA VDDA 0 PWL(0 0 5n {vdd_array})
+VBENCH VB 0 PWL(0 0 5n {vdd_logic})        $ host logic and output loads on VDD
+VREFD REFD 0 {vdd_logic}
+VREFA REFA 0 {vdd_array}
+VREFW REFW 0 {vdd_logic}                   $ NI gates of the reference column, apart so their current is counted
 
 * MACRO
 XDUT CLK RST_N IDLE IDLE IDLE IDLE IDLE IDLE
@@ -23,12 +26,15 @@ XDUT CLK RST_N IDLE IDLE IDLE IDLE IDLE IDLE
 + SLEEP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY VDD VDDA 0 pirstandbyram
 
 * HOST
-* Reset for two cycles, READY at 60 ns, SLEEP from 62 ns, so READY falls at 80 ns (F0) and SLP
-* rises at 100 ns (F1). CLK stops low at 120 ns. No access is made, so the cells keep their
-* power-up data.
-VSCLK CLK_S 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n 6)
-VSRST RST_N_S 0 PWL(0 0 42n 0 42.1n {vdd})
-VSSLEEP SLEEP_S 0 PWL(0 0 62n 0 62.1n {vdd})
+* Reset until 12 ns, READY at the falling edge of 20 ns, SLEEP with the rising edge of 30 ns, so READY
+* falls at 40 ns (F0) and SLP rises at 60 ns (F1), where CLK stops low. The clock makes only the three
+* falling edges that the sequencer needs, and SLEEP moves with a rising edge, because every edge costs
+* about 50 time points of the whole macro. SLEEP is sampled on falling edges alone. No access is made,
+* so the cells keep their power-up data.
+VSCLK CLK_S 0 PWL(0 {vdd_logic} 20n {vdd_logic} 20.1n 0 30n 0 30.1n {vdd_logic} 40n {vdd_logic} 40.1n 0
++ 50n 0 50.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
+VSRST RST_N_S 0 PWL(0 0 12n 0 12.1n {vdd_logic})
+VSSLEEP SLEEP_S 0 PWL(0 0 30n 0 30.1n {vdd_logic})
 VSIDLE IDLE_S 0 0
 XHCLK CLK CLK_S VB 0 sg13g2_buf_8
 XHRST RST_N RST_N_S VB 0 sg13g2_buf_1
@@ -56,12 +62,13 @@ XLREADY READYL READY VB 0 sg13g2_buf_1
 
 * REFERENCE COLUMN
 * A column held in standby by bench sources, on supplies of its own. Its operating point is taken
-* after the transient, with the data that column 0 holds at the end.
+* after the transient, with the data that column 0 holds at the end. SLP sits at VDDA, as the switch
+* driver holds it.
 XREF
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW REFW
-+ 0 0 0 0 0 REFD 0 REFQ REFD REFA 0 column
++ 0 0 0 0 0 REFA 0 REFQ REFD REFA 0 column
 XLREF REFQL REFQ VB 0 sg13g2_buf_1
 
 * REFERENCE TAPS
@@ -152,7 +159,10 @@ foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * SLEEP ENTRY AND SETTLING
-tran 50p 15m 0 10u
+* The 100 us step limit leaves 15 points in the last tenth, where the figures are averaged. It gives
+* the figures of a 10 us limit at a third fewer Newton iterations.
+tran 50p 15m 0 100u
+rusage totiter traniter trantime
 let vddc = v(xdut.xcol0.vddc)
 let vssc = v(xdut.xcol0.vssc)
 let vdda_current = i(vvdda)
@@ -160,7 +170,7 @@ let vdd_current = i(vvdd)
 wrdata standby.txt vddc vssc vdda_current vdd_current
 
 * COLUMN 0 DATA WHEN CLK STOPS AND AT THE END
-let stop = length(time) * mean(time lt 121n)
+let stop = length(time) * mean(time lt 61n)
 let last = length(time) - 1
 shell rm -f cells.txt
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -195,5 +205,6 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let qb = v(xref.xc{$row}_qb)[point]
   echo "reference $row $&q $&qb" >> cells.txt
 end
+rusage totiter
 .endc
 .end
