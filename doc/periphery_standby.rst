@@ -9,7 +9,8 @@ We traced the VDD current of the sleeping macro block by block with ``make perip
 (tools/periphery_standby.py, output runs/periphery_standby.csv). It runs the standby bench on a copy of
 the macro in which each block's VDD pin sits behind its own meter, and averages each meter over the last
 tenth of the 15 ms sleep, as the standby bench does for its figures. These are schematic figures with
-nominal devices, columns holding all zeros.
+nominal devices, columns holding all zeros. The switch gate drivers are on VDDA and are not in the
+table (see below).
 
 .. list-table:: VDD current in standby, pA per bit of the 256-bit array
    :header-rows: 1
@@ -17,12 +18,12 @@ nominal devices, columns holding all zeros.
    * - Block
      - tt
      - ff_hot
-   * - sram_ctrl and the two switch gate buffers
-     - 41.3
-     - 2386
+   * - sram_ctrl
+     - 39.1
+     - 2252
    * - access_timing
-     - 15.5
-     - 878
+     - 15.4
+     - 868
    * - row_decoder
      - 7.6
      - 465
@@ -36,8 +37,8 @@ nominal devices, columns holding all zeros.
      - 17.4
      - 1041
    * - total, VDD supply
-     - 100.1
-     - 5939
+     - 97.7
+     - 5796
 
 The blocks add up to the supply current to the last printed digit at both corners.
 
@@ -49,3 +50,100 @@ and large drivers (sram_ctrl, the sense enable and precharge drivers of access_t
 of the sense amplifiers). Gating VDD of these blocks in standby would bring the macro total near the array
 figure, but it needs a header switch and a wake sequence for the periphery, which the specification does
 not ask for.
+
+Switch gate drivers
+-------------------
+
+SLP and SLP_N drive the gates of the 16 upper and 16 lower main switch devices. The upper main PMOS has
+its source and n-well on VDDA, so a gate driven from VDD turns it on as soon as VDD lies below VDDA. With
+VDD 10 % low at ff_hot the two kit buffers on VDD that drove these gates let VDDC rise to within 27 mV of
+VDDA, and standby reached 313.9 pA/bit. The gates are therefore driven from VDDA, the macro's always-on
+supply, by one cell of our own (switch_driver), and VDD may lie anywhere from 10 % below to 10 % above
+VDDA.
+
+The driver takes SLPR and SLP_NR, the complementary outputs of sram_ctrl on VDD, and applies them to NMOS
+gates only:
+
+- a level shifter, two NMOS pulling against a cross-coupled PMOS pair on VDDA, whose outputs drive the
+  pull-up of SLP and both devices of SLP_N,
+- a stack of two NMOS gated by SLP_NR, which pulls SLP low at wake a stage ahead of the level shifter.
+
+A PMOS on VDDA whose gate sits at a VDD 10 % low is turned on by 0.13 V. At ff_hot it leaks 67 nA/um at
+0.13 um and 10 nA/um at 0.4 um, against 4.3 and 0.4 nA/um with its gate at VDDA, so no PMOS of the
+driver sees a VDD level. The devices that are off in standby are minimum-length NMOS (a longer NMOS
+leaks more on this kit) and 0.4 um PMOS. The large NMOS pull-down of SLP is a stack of two, which leaks
+a fifth of a single device as wide and under half of one with the same drive. The level shifter holds
+its state whatever VDD does.
+
+A pair of kit buffers moved to VDDA would not do. Their input PMOS sees the VDD level, and the pair draws
+34.1 nA from VDDA at ff_hot (133 pA/bit) and 141 nA with VDD 10 % low (551 pA/bit). The figures below
+are of the driver alone with nominal devices, its inputs from kit buffers on VDD, and its load of 16
+switches and 15 fF of wire on each output. Wake is timed from SLPR crossing half of VDD to SLP at 10 %
+and SLP_N at 90 % of VDDA.
+
+.. list-table:: Switch gate drivers, kit buffers on VDDA against switch_driver
+   :header-rows: 1
+
+   * - Figure
+     - Two sg13g2_buf_4
+     - switch_driver
+   * - VDDA current in standby, tt
+     - 0.55 nA
+     - 0.052 nA (0.2 pA/bit)
+   * - VDDA current in standby, ff_hot
+     - 34.1 nA
+     - 2.40 nA (9.4 pA/bit)
+   * - same, VDD 10 % below VDDA
+     - 141 nA
+     - 2.40 nA
+   * - same, VDD 10 % above VDDA (VDDA at 1.2 V)
+     - 24.7 nA
+     - 2.28 nA
+   * - wake at ss_cold, SLP falls
+     - 0.33 ns
+     - 0.78 ns
+   * - wake at ss_cold, SLP_N rises
+     - 0.31 ns
+     - 0.99 ns
+   * - sleep entry at ss_cold, SLP rises
+     - 0.41 ns
+     - 3.08 ns
+
+Sleep entry is bounded only by the cycle, so its devices are small. With VDD 10 % below VDDA at ss_cold
+the wake edges take 1.20 and 1.16 ns.
+
+The standby bench counts the driver in the array figure, because its current comes from VDDA. At ff_hot
+the figure rose from 200.6 to 210.0 pA/bit, the driver's 9.4 pA/bit. At tt the bench reads 4.06 pA/bit
+against 3.85 for the column alone in the hold bench, the driver's 0.2 pA/bit.
+
+.. list-table:: Standby bench at ff_hot, nominal devices
+   :header-rows: 1
+
+   * - Supplies
+     - leak_pa_per_bit
+     - VDDC (V)
+     - VSSC (V)
+     - periphery_pa_per_bit
+   * - VDD = VDDA = 1.32 V, kit buffers on VDD
+     - 200.6
+     - 1.0757
+     - 0.2745
+     - 5943
+   * - VDD = VDDA = 1.32 V
+     - 210.0
+     - 1.0757
+     - 0.2745
+     - 5810
+   * - VDD 1.188 V, VDDA 1.32 V
+     - 204.9
+     - 1.0756
+     - 0.2731
+     - 5208
+   * - VDD 1.32 V, VDDA 1.2 V
+     - 205.3
+     - 0.9675
+     - 0.2602
+     - 5798
+
+With VDD 10 % low the NI gates on WLB draw less (4.2 against 10.1 pA/bit), which more than offsets the
+driver. The rows standby_vdd_low and standby_vdd_high hold the two skewed cases at 300 pA/bit.
