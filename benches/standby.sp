@@ -6,7 +6,7 @@ Standby of the whole macro: power-up, reset, sleep entry, clock stopped, rails s
 
 .option method=gear reltol=1e-4
 .param vdd=1.2
-.param vdd_ratio=1                  $ VDD over VDDA; the higher of the two sits at the corner's supply
+.param vdd_ratio=1                  $ VDD over VDDA, the higher of the two at the corner's supply
 .param vdd_logic={vdd*min(1,vdd_ratio)}
 .param vdd_array={vdd*min(1,1/vdd_ratio)}
 
