@@ -16,9 +16,6 @@ SLEEP_S = 24e-3             # the drawn rails settle at ss_cold within 2 mV per 
 # stopped on a timestep too small at ss_cold).
 SLEEP_STEP = "100u"
 ACTIVE_STEP = "100n"
-# The pattern bench judges bits and the wake, so its time steps may take twice the default truncation
-# error. That moved the read bench's edges by at most 17 ps at tt and saved a fifth of the iterations.
-PATTERN_OPTIONS = "trtol=14"
 POWER_WORD = 0x5555
 POWER_SETTLE = 5e-9        # the power window opens and closes this long after a falling edge
 PASSES = ("checker", "inverse")
@@ -313,11 +310,11 @@ def macro(host, title, vectors):
     return lines
 
 
-def simulate(host, saves, max_step=ACTIVE_STEP, options=""):
+def simulate(host, saves, max_step=ACTIVE_STEP):
     end = host.time
     # Gear integration: trapezoidal steps stopped the power deck on a timestep too small at the fs_cold
     # crossing, and gear ran the pattern deck in the same time with the same result.
-    lines = ["", f".option klu method=gear {options}".rstrip(), ".control", "set num_threads=1"]
+    lines = ["", ".option klu method=gear", ".control", "set num_threads=1"]
     lines += ["save " + " ".join(saves[:8])] + ["+ " + " ".join(saves[start:start + 8])
                                                  for start in range(8, len(saves), 8)]
     lines += [f"tran 50p {end * 1e9:.3f}n 0 {max_step}",
@@ -502,7 +499,7 @@ def pattern_deck(sleep_s=SLEEP_S):
         lines.append(f".ic v(xref.xc{row}_{low})=0")
     saves = QSAVES + ["v(clk)", "v(vdd)", "v(xdut.xcol0.vddc)", "v(xdut.xcol0.vssc)",
                       "v(xref.vddc)", "v(xref.vssc)"]
-    lines += simulate(host, saves, SLEEP_STEP, PATTERN_OPTIONS)
+    lines += simulate(host, saves, SLEEP_STEP)
     lines += ["", "* SLEEP RAILS"] + sleep_lines(stop, wake)
     lines.append('echo "$&drift $&offset $&cell_end" > sleep.txt')
     lines += ["", "* WAKE, W0 TO EVERY Q OF THE FIRST READ AT HALF SUPPLY"]
