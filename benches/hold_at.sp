@@ -14,7 +14,7 @@ XCOL
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB
-+ 0 0 0 0 0 VDD 0 Q VDD VDDA 0 column
++ 0 0 0 0 0 VDDA 0 Q VDD VDDA 0 column
 
 * DATA TAPS
 * Every tap reaches a node inside the column by its flattened name, which keeps the cell under test on
