@@ -175,3 +175,29 @@ At fs_hot and a forced cell voltage of 0.2 V, 24 of 30 cells in the hold sweep e
 their rails, which snm.py rejects as no held state. The first sweep stopped on those runs. The sweep now
 counts them as cells that lost their data (runs/hold_sweep.csv, column not_held), and the hold failure
 model fits no Gaussian at a voltage where any cell lost its data.
+
+Switch gates on the wrong rail
+------------------------------
+
+The main PMOS of the upper switch has its source and n-well on VDDA, while its gate SLP came from a kit
+buffer on VDD. With VDD 10 % below VDDA at ff_hot the PMOS stayed partly on, VDDC rose to within 27 mV of
+VDDA and standby drew 313.9 pA/bit. Both switch gates are now driven by cells/switch_driver.spice on VDDA,
+which takes SLPR and SLP_NR from sram_ctrl on NMOS gates only. Two kit buffers moved to VDDA would have
+leaked 141 nA at ff_hot with VDD 10 % low, because a VDD-level input leaves the input PMOS partly on.
+
+A looser time step stopped the pattern bench
+--------------------------------------------
+
+Twice the default truncation error (trtol=14) saved a fifth of the read bench's Newton iterations and
+moved its edges by at most 17 ps at tt, but the pattern deck at ss_cold then stopped on a timestep too
+small at 22.6 ns, where RST_N is released 2 ns after a falling edge, in a flip-flop of sram_ctrl. The same
+80 ns ran with the default. The whole-macro decks keep the default truncation error, and the pattern
+bench's cost was cut at the sleep step and the reset instead.
+
+A clock delay that covered nothing
+----------------------------------
+
+CKD, the delayed clock that opens the access window with GO, rose within 1 ps of GO at ss_cold and
+10 ps ahead of A_Q, so the window opened on GO and a GO falling after an access left only 8 ps before EN
+could pulse. Two more long-channel stages put CKD 164 ps after GO at ss_cold and 137 ps at ff_hot, and
+the read access grew by 0.10 to 0.17 ns.
