@@ -199,7 +199,7 @@ class Ngspice:
         self.probe = probe  # bench name of a vector to the name it has in the simulated netlist
         self.folder = Path(folder)
         self.log = open(log, "w")
-        self.count = 0
+        self.count, self.ended = 0, False
         try:
             self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, text=True,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -218,6 +218,8 @@ class Ngspice:
     def run(self, *commands, timeout=COMMAND_TIMEOUT):
         self.count += 1
         mark = f"sense_done_{self.count}"
+        if self.ended:
+            raise BenchError(f"ngspice stopped before {commands[0]!r}")
         try:
             self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {mark}\n")
             self.process.stdin.flush()
@@ -231,6 +233,7 @@ class Ngspice:
             except queue.Empty:
                 raise BenchError(f"ngspice took over {timeout} s on {commands[0]!r}") from None
             if line is None:
+                self.ended = True
                 said = [text.strip() for text in output if FAILURE.search(text)] or ["no message"]
                 raise BenchError(f"ngspice stopped during {commands[0]!r}: {said[0]}")
             self.log.write(line + "\n")
