@@ -12,12 +12,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "sense_deck.sp"
+SEARCH_TEMPLATE = ROOT / "benches" / "sense_search.sp"
 COLUMN = ROOT / "cells" / "column.spice"
+AMPLIFIER = ROOT / "cells" / "sense_amp.spice"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-BITLINE_HOLD = "1meg"  # ohm, search runs; the bitline capacitance takes the kickback
 
-READ_STEP = 20e-12  # s, splits within 0.4 mV of a 10 ps step
-READ_STOP = 6e-9
+READ_STEP = 20e-12  # s, splits within 0.6 mV of a 10 ps step, a 40 ps step adds 1.5 mV
+READ_STOP = 6e-9  # s, unless Q has flipped before
 SEARCH_STEP = 20e-12  # a 40 ps step moved the threshold by 4 to 8 mV
 SEARCH_FIRE = 0.2e-9  # start of the sense enable ramp in a search run
 SEARCH_SETTLE = 3.5e-9  # s, from the end of the ramp; near its threshold the latch takes 2 ns at ss_cold
@@ -28,6 +29,8 @@ COMMAND_TIMEOUT = 300  # s for one ngspice command
 
 VECTORS = ("v(vdd)", "v(clk)", "v(sae)", "v(xcol.bl)", "v(xcol.blb)", "v(q)",
            "v(xcol.xsa.set_n)", "v(xcol.xsa.reset_n)")
+SEARCH_VECTORS = ("v(vdd)", "v(sae)", "v(xcol.xsa.set_n)", "v(xcol.xsa.reset_n)")
+DRAWN = ("w", "l", "delvto", "factuo")  # what the kit's mismatch wrapper draws for each MOS
 # bench net, leaf cell and port of the gates that the other 15 columns and row drivers add
 LOADS = (("WL5", "bitcell", "WL"), ("WWL5", "bitcell", "WWL"), ("WLB5", "bitcell", "WLB"),
          ("SAE", "sense_amp", "SAE"), ("PRE_N", "precharge_write", "PRE_N"),
@@ -246,15 +249,21 @@ class Ngspice:
             raise BenchError(f"ngspice failed on {commands[0]!r}: {failures[0]}")
         return output
 
-    def transient(self, step, stop, name):
+    def transient(self, step, stop, name, vectors=VECTORS, until=None):
+        """Waveforms of a transient to `stop`, or to the first point at which the condition `until` holds."""
         path = self.folder / name
         path.unlink(missing_ok=True)
         step, stop = f"{step:.4g}", f"{stop:.4g}"
-        self.run(f"tran {step} {stop}")
-        self.run(f"wrdata {name} {' '.join(self.probe(vector) for vector in VECTORS)}")
-        simulated = read_wrdata(path, names=[self.probe(vector) for vector in VECTORS])
-        wave = {vector: simulated[self.probe(vector)] for vector in ("time", *VECTORS)}
-        if wave["time"][-1] < float(stop) * (1 - 1e-6):
+        if until:
+            self.run("delete all", f"stop when {until}")
+        output = self.run(f"tran {step} {stop}")
+        met = any("condition met" in line for line in output)
+        if until:
+            self.run("delete all")
+        self.run(f"wrdata {name} {' '.join(self.probe(vector) for vector in vectors)}")
+        simulated = read_wrdata(path, names=[self.probe(vector) for vector in vectors])
+        wave = {vector: simulated[self.probe(vector)] for vector in ("time", *vectors)}
+        if wave["time"][-1] < float(stop) * (1 - 1e-6) and not (until and met):
             raise BenchError(f"the transient for {name} stopped at {wave['time'][-1]:.4g} s")
         return wave
 
@@ -278,8 +287,7 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def read_subcircuits(text):
-    """Devices of each subcircuit as (name, nodes, model, parameters), with ports."""
+def logical_lines(text):
     lines = []
     for raw in text.splitlines():
         line = raw.split("$")[0].strip()
@@ -289,9 +297,13 @@ def read_subcircuits(text):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
+
+def read_subcircuits(text):
+    """Devices of each subcircuit as (name, nodes, model, parameters), with ports."""
     cells, current = {}, None
-    for line in lines:
+    for line in logical_lines(text):
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
@@ -331,6 +343,109 @@ def load_devices(cells, copies=COPIES):
         if not found:
             raise BenchError(f"no gate of {cell} sits on {port}")
     return "\n".join(lines)
+
+
+# SEARCH CIRCUIT
+
+def column_body(text):
+    """Ports and element lines, split into fields, of the column subcircuit of a netlist."""
+    body, ports = [], None
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if ports is None:
+            if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == "column":
+                ports = fields[2:]
+        elif keyword == ".ends":
+            return ports, body
+        else:
+            body.append(fields)
+    raise BenchError("the netlist holds no complete column subcircuit")
+
+
+def extracted_amplifier(text):
+    """Subcircuit sense_column holding the extracted column's sense amplifier devices and every
+    capacitor on their nets, with the devices' instance paths and models."""
+    ports, body = column_body(text)
+    devices, lines, kept = [], [], set()
+    for fields in body:
+        if not fields[0].lower().startswith("x"):
+            continue
+        positional = [field for field in fields[1:] if "=" not in field]
+        nodes, model = positional[:-1], positional[-1].lower()
+        if not any(node.lower().startswith("xsa_") for node in nodes):
+            continue
+        if not model.endswith(("_nmos", "_pmos")) or len(nodes) != 4:
+            raise BenchError(f"sense amplifier device {fields[0]} is not a four-terminal kit MOS")
+        devices.append((f"xcol.{fields[0]}".lower(), model))
+        lines.append(" ".join(fields))
+        kept.update(node.lower() for node in nodes)
+    if not devices:
+        raise BenchError("the extracted column holds no device on a sense amplifier net (xsa_*)")
+
+    kept |= {"bl", "blb"}
+    outer = [port for port in ports if port.lower() in kept]
+    inner = {node for node in kept if node.startswith("xsa_")} | {"bl", "blb"}
+    stray = kept - inner - {port.lower() for port in outer}
+    if stray:
+        raise BenchError(f"the sense amplifier reaches nets {', '.join(sorted(stray))} that the search does not drive")
+    if sorted(port.upper() for port in outer) != ["Q", "SAE", "VDD", "VSS"]:
+        raise BenchError(f"the sense amplifier reaches column ports {', '.join(outer)}, not SAE, Q, VDD and VSS")
+
+    # A capacitor to a net that the search leaves out goes to VSS instead, since none of those nets
+    # moves while the bitlines are held.
+    for fields in body:
+        if not fields[0].lower().startswith("c"):
+            continue
+        if len(fields) < 4:
+            raise BenchError(f"capacitor {fields[0]} of the column is garbled")
+        ends = [node if node.lower() in kept else "VSS" for node in fields[1:3]]
+        if ends[0] != "VSS" or ends[1] != "VSS":
+            lines.append(" ".join([fields[0], *ends, *fields[3:]]))
+
+    subcircuit = "\n".join([f".subckt sense_column {' '.join(outer)}", *lines, ".ends"])
+    return subcircuit, [port.upper() for port in outer], devices
+
+
+def schematic_amplifier():
+    cells = read_subcircuits(AMPLIFIER.read_text())
+    if "sense_amp" not in cells:
+        raise BenchError(f"{AMPLIFIER} holds no subcircuit sense_amp")
+    devices = [(f"xcol.xsa.{name}".lower(), model) for name, _, model, _ in cells["sense_amp"]["devices"]]
+    subcircuit = "\n".join([f".include {AMPLIFIER}", ".subckt sense_column SAE Q VDD VSS",
+                            "XSA bl blb SAE Q VDD VSS sense_amp", ".ends"])
+    return subcircuit, ["SAE", "Q", "VDD", "VSS"], devices
+
+
+def drawn_names(devices):
+    return [f"@n.{path}.n{model}[{parameter}]" for path, model in devices for parameter in DRAWN]
+
+
+def read_drawn(spice, devices):
+    """Mismatch draw of the devices as ngspice holds it, by parameter name."""
+    names = drawn_names(devices)
+    values = {}
+    for start in range(0, len(names), 8):
+        for line in spice.run("print " + " ".join(names[start:start + 8])):
+            match = re.fullmatch(r"\s*(@\S+)\s*=\s*(\S+)\s*", line)
+            if match:
+                try:
+                    values[match[1].lower()] = float(match[2])
+                except ValueError:
+                    raise BenchError(f"ngspice printed {line.strip()!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"ngspice printed no value of {missing[0]}")
+    return values
+
+
+def write_drawn(spice, devices, drawn):
+    """Gives the search's devices the read's mismatch draw, and reads it back."""
+    spice.run(*(f"alter {name} = {drawn[name]:.12g}" for name in drawn_names(devices)))
+    held = read_drawn(spice, devices)
+    for name, value in drawn.items():
+        if not math.isclose(held[name], value, rel_tol=1e-7, abs_tol=1e-15):
+            raise BenchError(f"{name} is {held[name]:.6g} in the search, not {value:.6g} as in the read")
 
 
 # BENCH
@@ -376,20 +491,31 @@ def write_deck(folder, header, netlist):
     return path, (flat_names if extracted else str)
 
 
+def write_search_deck(folder, header, netlist):
+    text = Path(netlist).read_text()
+    extracted = "column" in read_subcircuits(text)
+    subcircuit, ports, devices = extracted_amplifier(text) if extracted else schematic_amplifier()
+    instance = " ".join(["XCOL", *("0" if port == "VSS" else port for port in ports), "sense_column"])
+    deck = SEARCH_TEMPLATE.read_text()
+    for token, value in (("@HEADER@", header), ("@AMPLIFIER@", subcircuit), ("@INSTANCE@", instance)):
+        deck = deck.replace(token, str(value))
+    path = folder / "sense_search.sp"
+    path.write_text(flat_names(deck) if extracted else deck)
+    return path, devices
+
+
 def search_offset(spice, vdd, read):
     """Input v(BL) - v(BLB) at which the column's own sense amplifier turns from zero to one."""
-    # The clock stays low, the bitlines are held at the read's common mode and the enable ramps at
-    # the read's slope. The output latch keeps the state that the read started from.
+    # The bitlines are held at the read's common mode and the enable ramps at the read's slope. The
+    # output latch keeps the state that the read started from.
     ramp = read["rise"] / 0.6  # full swing at the 20 to 80 % slope
-    spice.run(f"alter rfbl = {BITLINE_HOLD}", f"alter rfblb = {BITLINE_HOLD}", "alter rfpre = 1",
-              "alter rfsae = 1", "alter @vsclk[pwl] = [ 0 0 1 0 ]",
-              f"alter @vfsae[pwl] = [ 0 0 {SEARCH_FIRE:.4g} 0 {SEARCH_FIRE + ramp:.4g} {vdd} 1 {vdd} ]")
+    spice.run(f"alter @vfsae[pwl] = [ 0 0 {SEARCH_FIRE:.4g} 0 {SEARCH_FIRE + ramp:.4g} {vdd} 1 {vdd} ]")
     stop = SEARCH_FIRE + ramp + SEARCH_SETTLE
 
     def decide(difference):
         spice.run(f"alter vfbl dc = {read['common_mode'] + difference / 2:.7f}",
                   f"alter vfblb dc = {read['common_mode'] - difference / 2:.7f}")
-        return decision(spice.transient(SEARCH_STEP, stop, "search.txt"), vdd)
+        return decision(spice.transient(SEARCH_STEP, stop, "search.txt", SEARCH_VECTORS), vdd)
 
     return bisect(decide, -SEARCH_SPAN, SEARCH_SPAN, SEARCH_STEPS)
 
@@ -397,18 +523,36 @@ def search_offset(spice, vdd, read):
 def simulate(folder, header, netlist, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     deck, probe = write_deck(folder, header, netlist)
+    search_deck, devices = write_search_deck(folder, header, netlist)
+    start = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=8")
+
+    # READS
     spice = Ngspice(deck, folder, folder / "ngspice.log", probe)
     try:
-        spice.run("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=8")
-
-        # ONE
-        one = measure_read(spice.transient(READ_STEP, READ_STOP, "read_one.txt"), vdd, stored=True)
-        offset_one = search_offset(spice, vdd, one)
-
-        # ZERO
-        # reset parses the deck again, which undoes the search's alter commands
+        spice.run(*start)
+        # Each read stops once Q has passed 90 % of its swing, since the rest of the cycle costs steps
+        # and changes neither the split nor Q.
+        one = measure_read(spice.transient(READ_STEP, READ_STOP, "read_one.txt", until=f"v(q) > {0.9 * vdd:.4g}"),
+                           vdd, stored=True)
+        drawn = read_drawn(spice, devices)
         spice.run("alterparam stored=0", "reset")
-        zero = measure_read(spice.transient(READ_STEP, READ_STOP, "read_zero.txt"), vdd, stored=False)
+        zero = measure_read(spice.transient(READ_STEP, READ_STOP, "read_zero.txt", until=f"v(q) < {0.1 * vdd:.4g}"),
+                            vdd, stored=False)
+        if read_drawn(spice, devices) != drawn:
+            raise BenchError("the sense amplifier's mismatch changed between the reads")
+    finally:
+        spice.close()
+
+    # OFFSET SEARCH
+    # The search deck holds the amplifier alone, so its own draw of mismatch differs from the read's.
+    # The read's draw is written over it and read back before each search, since reset undoes alter.
+    spice = Ngspice(search_deck, folder, folder / "search.log", probe)
+    try:
+        spice.run(*start)
+        write_drawn(spice, devices, drawn)
+        offset_one = search_offset(spice, vdd, one)
+        spice.run("alterparam stored=0", "reset")
+        write_drawn(spice, devices, drawn)
         offset_zero = search_offset(spice, vdd, zero)
     finally:
         spice.close()

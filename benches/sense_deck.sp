@@ -65,19 +65,6 @@ CWLE WLE 0 15f
 CWWLE WWLE 0 15f
 CROWEN ROWEN 0 15f
 
-* OFFSET SEARCH DRIVE
-* Open during the reads. The search sets the bitlines through 1 Mohm, so their own capacitance takes
-* the kickback of the input pair as in a read, forces PRE_N high through 1 ohm so precharge is off
-* while the clock stays low, and overrides the sense enable driver of access_timing through 1 ohm.
-RFBL xcol.bl FBL 1e12
-VFBL FBL 0 0
-RFBLB xcol.blb FBLB 1e12
-VFBLB FBLB 0 0
-RFPRE PRE_N FPRE 1e12
-VFPRE FPRE 0 {vdd}
-RFSAE SAE FSAE 1e12
-VFSAE FSAE 0 PWL(0 0 1 0)
-
 * STORED DATA
 * Row 5 holds the data under test and every other row its complement, which leaks against the read.
 * The output latch starts at the wrong value, so a correct Q proves that the sense amplifier set it.

@@ -19,6 +19,8 @@ spec.loader.exec_module(sense)
 
 VDD = 1.2
 NS = 1e-9
+DEVICES = [("xcol.x2", "sg13_lv_nmos"), ("xcol.x21", "sg13_lv_pmos")]
+READ_DRAW = {name: 1.0 + index for index, name in enumerate(sense.drawn_names(DEVICES))}
 
 
 # HELPERS
@@ -292,37 +294,140 @@ def test_garbled_spice_number_fails():
         sense.spice_number("u2")
 
 
+# SEARCH CIRCUIT
+
+def test_extracted_amplifier():
+    subcircuit, ports, devices = sense.extracted_amplifier((CASES / "sense_column.spice").read_text())
+    lines = subcircuit.splitlines()
+    assert lines[0] == ".subckt sense_column SAE Q VDD VSS"
+    assert lines[-1] == ".ends"
+    assert [line.split()[0] for line in lines[1:-1]] == ["X1", "X2", "X3", "Cw0", "Cw2", "Cw3"]
+    assert lines[2].endswith("as=0.1425p ps=2.18u w=0.75u l=0.4u pre_layout=0")
+    assert "Cw0 bl VSS 1.5e-16" in lines
+    assert "Cw3 blb VSS 4e-15" in lines
+    assert ports == ["SAE", "Q", "VDD", "VSS"]
+    assert devices == [("xcol.x1", "sg13_lv_nmos"), ("xcol.x2", "sg13_lv_nmos"), ("xcol.x3", "sg13_lv_pmos")]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".subckt column", ".subckt columns"), "no complete column"),
+    (lambda text: text.replace(".ends", ""), "no complete column"),
+    (lambda text: text.replace("xsa_", "xsb_"), "no device on a sense amplifier net"),
+    (lambda text: text.replace("X1 xsa_tail SAE", "X1 xsa_tail PRE_N"), "ports PRE_N"),
+    (lambda text: text.replace("xsa_latch_n Q", "xsa_latch_n xc5_q"), "nets xc5_q"),
+    (lambda text: text.replace("Cw2 SAE xsa_tail 3e-17", "Cw2 SAE"), "Cw2 of the column is garbled"),
+    (lambda text: text.replace("X3 VDD xsa_latch_n Q VDD", "X3 VDD xsa_latch_n Q"), "X3 is not"),
+])
+def test_garbled_column_fails(change, message):
+    with pytest.raises(sense.BenchError, match=message):
+        sense.extracted_amplifier(change((CASES / "sense_column.spice").read_text()))
+
+
+def test_schematic_amplifier():
+    subcircuit, ports, devices = sense.schematic_amplifier()
+    assert "XSA bl blb SAE Q VDD VSS sense_amp" in subcircuit.splitlines()
+    assert ports == ["SAE", "Q", "VDD", "VSS"]
+    assert len(devices) == 21
+    assert ("xcol.xsa.xin_ref", "sg13_lv_nmos") in devices
+    assert ("xcol.xsa.xpl_set", "sg13_lv_pmos") in devices
+
+
+@pytest.mark.parametrize("netlist, instance, latch", [
+    ("sense_column.spice", "XCOL SAE Q VDD 0 sense_column", "v(xcol.xsa_latch)"),
+    ("kit_two_cells.spice", "XCOL SAE Q VDD 0 sense_column", "v(xcol.xsa.latch)"),
+])
+def test_search_deck(tmp_path, netlist, instance, latch):
+    path, devices = sense.write_search_deck(tmp_path, "/kit/header.spice", CASES / netlist)
+    deck = path.read_text()
+    assert path.name == "sense_search.sp"
+    assert deck.splitlines()[0].startswith("Offset search")
+    assert ".include /kit/header.spice" in deck
+    assert instance in deck.splitlines()
+    assert f".ic {latch}=" in deck
+    assert "@" not in deck.replace("@n.", "")
+    assert devices
+
+
+def test_drawn_names():
+    assert sense.drawn_names([("xcol.x2", "sg13_lv_nmos")]) == [
+        "@n.xcol.x2.nsg13_lv_nmos[w]", "@n.xcol.x2.nsg13_lv_nmos[l]",
+        "@n.xcol.x2.nsg13_lv_nmos[delvto]", "@n.xcol.x2.nsg13_lv_nmos[factuo]"]
+
+
+class PrintingSpice:
+    def __init__(self, printed):
+        self.printed = printed
+
+    def run(self, *commands):
+        return self.printed
+
+
+def test_drawn_values_are_read():
+    printed = [f"{name} = {index + 1}.5e-03" for index, name in enumerate(sense.drawn_names(DEVICES[:1]))]
+    values = sense.read_drawn(PrintingSpice(["ngspice 12 -> print", *printed]), DEVICES[:1])
+    assert list(values.values()) == pytest.approx([1.5e-3, 2.5e-3, 3.5e-3, 4.5e-3])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:-1], "no value of @n.xcol.x2.nsg13_lv_nmos\\[factuo\\]"),
+    (lambda lines: lines[:1] + [lines[1].replace("e-03", "x-03")] + lines[2:], "printed '@n.xcol.x2"),
+    (lambda lines: [], "no value"),
+])
+def test_garbled_drawn_values_fail(change, message):
+    printed = [f"{name} = {index + 1}.5e-03" for index, name in enumerate(sense.drawn_names(DEVICES[:1]))]
+    with pytest.raises(sense.BenchError, match=message):
+        sense.read_drawn(PrintingSpice(change(printed)), DEVICES[:1])
+
+
 # WHOLE BENCH ON A MODEL OF THE SIMULATOR
 
 class FakeSpice:
-    """Serves the reads of read_wave and a comparator with a threshold per stored value."""
+    """Serves the reads of read_wave from the read deck. The search deck is a comparator with a threshold
+    per stored value, 50 mV higher unless it holds the read's mismatch draw, which reset undoes."""
 
-    def __init__(self, thresholds, wrong_read=False):
+    def __init__(self, thresholds, wrong_read=False, redraw=False, deaf=False):
         self.thresholds, self.wrong_read = thresholds, wrong_read
-        self.stored, self.searching = True, False
-        self.sources, self.common_modes, self.enables = {}, [], []
+        self.redraw, self.deaf = redraw, deaf  # read draw changes on reset; search ignores alter
+        self.decks, self.sources, self.common_modes, self.enables, self.untils = [], {}, [], [], []
+
+    def open(self, deck):
+        self.decks.append(Path(deck).name)
+        self.searching = Path(deck).name == "sense_search.sp"
+        self.stored = True
+        self.drawn = {name: 2 * value if self.searching else value for name, value in READ_DRAW.items()}
+        return self
 
     def run(self, *commands):
+        output = []
         for command in commands:
             if command == "alterparam stored=0":
                 self.stored = False
             elif command == "reset":
-                self.searching = False
-            elif command.startswith("alter rfbl"):
-                self.searching = True
+                stored = self.stored
+                self.open(self.decks.pop())
+                self.stored = stored
+                if self.redraw and not self.searching:
+                    self.drawn = {name: 3 * value for name, value in self.drawn.items()}
+            elif command.startswith("print "):
+                output += [f"{name} = {self.drawn[name]:.10e}" for name in command.split()[1:]]
+            elif match := re.fullmatch(r"alter (@n\S+) = (\S+)", command):
+                if not self.deaf:
+                    self.drawn[match[1]] = float(match[2])
             elif command.startswith("alter @vfsae"):
                 self.enables.append(command)
             elif match := re.fullmatch(r"alter (vfblb?) dc = (\S+)", command):
                 self.sources[match[1]] = float(match[2])
-        return []
+        return output
 
-    def transient(self, step, stop, name):
+    def transient(self, step, stop, name, vectors=sense.VECTORS, until=None):
+        self.untils.append(until)
         if not self.searching:
             if self.stored:
                 return read_wave(0.2, 0.6, 0.0, 0.0 if self.wrong_read else VDD)
             return read_wave(0.6, 0.0, VDD, 0.0)
         self.common_modes.append((self.sources["vfbl"] + self.sources["vfblb"]) / 2)
-        one = self.sources["vfbl"] - self.sources["vfblb"] > self.thresholds[self.stored]
+        threshold = self.thresholds[self.stored] + (0 if self.drawn == READ_DRAW else 0.05)
+        one = self.sources["vfbl"] - self.sources["vfblb"] > threshold
         return search_wave(0.0 if one else VDD, VDD if one else 0.0, VDD if one else 0.0)
 
     def close(self):
@@ -331,7 +436,9 @@ class FakeSpice:
 
 def fake_bench(monkeypatch, spice):
     monkeypatch.setattr(sense, "write_deck", lambda folder, header, netlist: (folder / "sense.sp", str))
-    monkeypatch.setattr(sense, "Ngspice", lambda deck, folder, log, probe: spice)
+    monkeypatch.setattr(sense, "write_search_deck",
+                        lambda folder, header, netlist: (folder / "sense_search.sp", DEVICES))
+    monkeypatch.setattr(sense, "Ngspice", lambda deck, folder, log, probe: spice.open(deck))
 
 
 @pytest.mark.parametrize("threshold_one, threshold_zero", [(0.007, -0.004), (-0.004, 0.007)])
@@ -353,6 +460,18 @@ def test_bench_figures(tmp_path, monkeypatch, threshold_one, threshold_zero):
     assert spice.common_modes[steps:] == pytest.approx([VDD - 0.075] * steps, abs=1e-6)
     assert len(spice.common_modes) == 2 * steps
     assert all("2e-10 0 3e-10 1.2 " in enable for enable in spice.enables)
+    assert spice.decks == ["sense.sp", "sense_search.sp"]
+
+    # reads end once Q has passed 90 % of its swing the right way, searches run to the end
+    assert spice.untils == ["v(q) > 1.08", "v(q) < 0.12"] + [None] * 2 * steps
+
+
+@pytest.mark.parametrize("change, message", [({"redraw": True}, "changed between the reads"),
+                                             ({"deaf": True}, "in the search, not")])
+def test_bench_fails_without_the_read_draw(tmp_path, monkeypatch, change, message):
+    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, **change))
+    with pytest.raises(sense.BenchError, match=message):
+        sense.simulate(tmp_path, "header", "netlist", VDD)
 
 
 def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
@@ -417,6 +536,12 @@ def test_session_runs_and_reports_failures(tmp_path):
         wave = sense.read_wrdata(tmp_path / "rc.txt", names=("v(a)", "v(b)"))
         assert wave["time"][-1] == pytest.approx(2e-9)
         assert np.interp(1e-9, wave["time"], wave["v(b)"]) == pytest.approx(1 - 1 / np.e, abs=0.01)
+        wave = spice.transient(10e-12, 2e-9, "rc.txt", vectors=("v(a)", "v(b)"), until="v(b) > 0.5")
+        assert wave["time"][-1] == pytest.approx(np.log(2) * 1e-9, rel=0.02)
+        wave = spice.transient(10e-12, 2e-9, "rc.txt", vectors=("v(a)", "v(b)"), until="v(b) > 2")
+        assert wave["time"][-1] == pytest.approx(2e-9)
+        with pytest.raises(sense.BenchError, match="breakpoint"):
+            spice.transient(10e-12, 2e-9, "rc.txt", vectors=("v(a)", "v(b)"), until="v(b) >")
         with pytest.raises(sense.BenchError, match="no such command"):
             spice.run("frobnicate")
         with pytest.raises(sense.BenchError, match="stopped"):
