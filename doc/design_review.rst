@@ -172,9 +172,9 @@ of the plan's blocks changed. Figures named here come from the runs in the last 
      - The sense offset search held both bitlines through 1 ohm, hiding their unequal kickback (12 to
        15 mV toward a one).
      - serious
-     - The search sets the bitlines through 1 Mohm, so their own capacitance takes the kickback, and holds
-       PRE_N high through 1 ohm so precharge is off while the clock stays low. SAE keeps its forced ramp at
-       the read's own slope.
+     - The search sets the bitlines through 1 Mohm, so their own capacitance takes the kickback. It now
+       runs on the extracted sense amplifier alone with the read's mismatch draw, so no cell leaks through
+       the 1 Mohm (doc/failures.rst). SAE keeps its forced ramp at the read's own slope.
      - ``sense_margin_one`` and ``sense_margin_zero`` at five corners, on the extracted column.
    * - L4
      - The measurements written into the decks (wake, access, release order, power, sleep drift) had no

@@ -94,6 +94,16 @@ stays off while the clock is low. On the extracted column the search then found 
 that took 2 ns to resolve at ss_cold, past the end of the run, so the run now lasts 3.5 ns after the
 enable ramp.
 
+Sense search against cell leakage
+---------------------------------
+
+The search held the bitlines of the whole column through 1 Mohm, and at ff_hot the cells' leakage pulled
+BLB 25.6 mV below its source, so the offset read 23.0 mV where the lines really stood 46.8 mV apart. The
+search now runs in a second ngspice process on the extracted sense amplifier and the capacitance on its
+nets alone, with each device's mismatch draw (w, l, delvto, factuo) carried over from the read and read
+back. At tt and the cold corners the offsets moved by about 1 mV, the capacitance of the cells'
+junctions that the small deck leaves out. The search runs fell from about 3 s to under 0.1 s each.
+
 Unmatched sense amplifier wiring
 --------------------------------
 
