@@ -22,8 +22,8 @@ table (see below).
      - 39.1
      - 2252
    * - access_timing
-     - 15.4
-     - 868
+     - 15.7
+     - 883
    * - row_decoder
      - 7.6
      - 465
@@ -37,8 +37,8 @@ table (see below).
      - 17.4
      - 1041
    * - total, VDD supply
-     - 97.7
-     - 5796
+     - 98.0
+     - 5811
 
 The blocks add up to the supply current to the last printed digit at both corners.
 
@@ -77,7 +77,7 @@ its state whatever VDD does.
 
 A pair of kit buffers moved to VDDA would not do. Their input PMOS sees the VDD level, and the pair draws
 34.1 nA from VDDA at ff_hot (133 pA/bit) and 141 nA with VDD 10 % low (551 pA/bit). The figures below
-are of the driver alone with nominal devices, its inputs from kit buffers on VDD, and its load of 16
+come from a run of the driver alone outside the make targets (schematic, nominal devices), its inputs from kit buffers on VDD, and its load of 16
 switches and 15 fF of wire on each output. Wake is timed from SLPR crossing half of VDD to SLP at 10 %
 and SLP_N at 90 % of VDDA.
 
