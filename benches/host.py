@@ -417,6 +417,42 @@ def select_lines(accesses):
     return lines + ["let sel_to_wl_ns = select_least * 1e9"]
 
 
+def go_edges(cycles):
+    """Cycles whose edge changes GO: an access after an idle cycle (rise) and an idle cycle after an access (fall)."""
+    edges = []
+    for previous, cycle in zip(cycles, cycles[1:]):
+        if cycle.ce != previous.ce and previous.rst_n and cycle.rst_n:
+            edges.append((cycle, "rise" if cycle.ce else "fall"))
+    return edges
+
+
+def clock_delay_lines(cycles):
+    """go_to_ckd_ns: GO changing to CKD rising at every edge that changes GO, smallest."""
+    lines = ["let delay_least = 1"]
+    for cycle, direction in go_edges(cycles):
+        edge = ns(cycle.start + PERIOD / 2)
+        lines += ["let delay = -1",
+                  f"meas tran delay trig v(xdut.go) val=$&half {direction}=1 td={edge}"
+                  f" targ v(xdut.xtim.ckd) val=$&half rise=1 td={edge}",
+                  smaller("delay_least", "delay")]
+    return lines + ["let go_to_ckd_ns = delay_least * 1e9"]
+
+
+def idle_lines(cycles, rows):
+    """idle_wordline_uv: highest WL or WWL of the given rows, in magnitude, through every idle cycle after an access."""
+    lines = ["let idle_worst = 0"]
+    for cycle, direction in go_edges(cycles):
+        if direction != "fall":
+            continue
+        for row in rows:
+            for line in ("wl", "wwl"):
+                lines += ["let peak = 1",
+                          f"let level = abs(v(xdut.{line}{row}))",
+                          f"meas tran peak max level from={ns(cycle.start + PERIOD / 2)} to={ns(cycle.start + PERIOD)}",
+                          larger("idle_worst", "peak")]
+    return lines + ["let idle_wordline_uv = idle_worst * 1e6"]
+
+
 def closing_lines(accesses):
     """precharge_to_wlb_ns: PRE_N falling to WLB of the accessed row rising, smallest over every access."""
     lines = ["let closing_least = 1"]
@@ -516,7 +552,7 @@ def read_deck():
     lines = macro(host, "read bench: clock edge to every Q of every read, wordline order and cell rails, "
                   "whole macro", "read_vectors.sp")
     rows = sorted({cycle.address for cycle in accesses})
-    saves = QSAVES + ["v(clk)", "v(vdd)", "v(vdda)", "v(xdut.pre_n)"]
+    saves = QSAVES + ["v(clk)", "v(vdd)", "v(vdda)", "v(xdut.pre_n)", "v(xdut.go)", "v(xdut.xtim.ckd)"]
     saves += [f"v(xdut.{line}{row})" for row in rows for line in ("wl", "wwl", "wlb", "sel")]
     saves += [f"v(xdut.xcol{bit}.{rail})" for bit in range(BITS) for rail in ("vddc", "vssc")]
     lines += simulate(host, saves)
@@ -525,9 +561,11 @@ def read_deck():
     lines += ["", "* READ ISOLATION, WLB FALLS BEFORE THE ROW'S WORDLINES RISE"] + wordline_lines(accesses)
     lines += ["", "* ACCESS END, WLB RISES AFTER PRECHARGE HAS STARTED"] + closing_lines(accesses)
     lines += ["", "* DECODE MARGIN, SEL OF THE ACCESSED ROW TO ITS WL"] + select_lines(accesses)
+    lines += ["", "* WINDOW OPENED BY THE DELAYED CLOCK, AFTER GO HAS CHANGED"] + clock_delay_lines(host.cycles)
+    lines += ["", "* WORDLINES LOW IN THE IDLE CYCLE AFTER AN ACCESS"] + idle_lines(host.cycles, rows)
     lines += ["", "* CELL RAILS DURING THE ACCESSES"] + rail_lines(accesses[0].start, host.time)
     lines += ['echo "$&access_ns $&release_ns $&wlb_to_wl_ns $&vddc_droop_mv $&vssc_lift_mv'
-              ' $&precharge_to_wlb_ns $&sel_to_wl_ns" > read.txt',
+              ' $&precharge_to_wlb_ns $&sel_to_wl_ns $&go_to_ckd_ns $&idle_wordline_uv" > read.txt',
               "", "* READ SAMPLES"]
     lines += sample_lines(host.reads(), "q_samples.txt")
     lines += [".endc", ".end"]

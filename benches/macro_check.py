@@ -101,13 +101,15 @@ def pattern(folder, vdd):
 def read(folder, vdd):
     schedule = host.read_host()
     errors, proven = count_errors(schedule, samples(folder / "q_samples.txt"), vdd)
-    access_ns, release_ns, wordline_ns, droop_mv, lift_mv, closing_ns, select_ns = numbers(folder / "read.txt", 7)
+    (access_ns, release_ns, wordline_ns, droop_mv, lift_mv, closing_ns, select_ns, delay_ns,
+     idle_uv) = numbers(folder / "read.txt", 9)
     wrong = sum(errors.values()) + scored_bits(schedule) - proven
     if wrong or access_ns <= 0:
         access_ns = UNMEASURED     # a wrong or missing Q has no access time
     return {"access_ns": access_ns, "wwl_to_precharge_ns": release_ns, "wlb_to_wl_ns": wordline_ns,
             "vddc_droop_mv": droop_mv, "vssc_lift_mv": lift_mv, "vddc_droop_pct": share(droop_mv, vdd),
             "vssc_lift_pct": share(lift_mv, vdd), "precharge_to_wlb_ns": closing_ns, "sel_to_wl_ns": select_ns,
+            "go_to_ckd_ns": delay_ns, "idle_wordline_uv": idle_uv,
             "proven_bits": proven, "errors": wrong}
 
 

@@ -67,6 +67,9 @@ Pins
      - supply
      - ground and substrate
 
+VDD and VDDA are both 1.2 V and may differ by up to 10 % either way. VDD must come up together with VDDA
+or before it, because the switch gate drivers on VDDA take their state from the control logic on VDD.
+
 Operation
 ---------
 

@@ -72,8 +72,11 @@ A PMOS on VDDA whose gate sits at a VDD 10 % low is turned on by 0.13 V. At ff_h
 0.13 um and 10 nA/um at 0.4 um, against 4.3 and 0.4 nA/um with its gate at VDDA, so no PMOS of the
 driver sees a VDD level. The devices that are off in standby are minimum-length NMOS (a longer NMOS
 leaks more on this kit) and 0.4 um PMOS. The large NMOS pull-down of SLP is a stack of two, which leaks
-a fifth of a single device as wide and under half of one with the same drive. The level shifter holds
-its state whatever VDD does.
+a fifth of a single device as wide and under half of one with the same drive. Once set, the level
+shifter holds its state whatever VDD does. It has no state of its own before VDD first comes up, because
+SLPR and SLP_NR are then both low. With VDDA up and VDD at 0 V the review run found SLP at 1.06 V and
+SLP_N at 16 mV at ff_hot with 4 uA through the SLP_N stage, and SLP at 0.74 V at ss_cold, so VDD must
+come up together with VDDA or before it.
 
 A pair of kit buffers moved to VDDA would not do. Their input PMOS sees the VDD level, and the pair draws
 34.1 nA from VDDA at ff_hot (133 pA/bit) and 141 nA with VDD 10 % low (551 pA/bit). The figures below
@@ -110,7 +113,10 @@ and SLP_N at 90 % of VDDA.
      - 3.08 ns
 
 Sleep entry is bounded only by the cycle, so its devices are small. With VDD 10 % below VDDA at ss_cold
-the wake edges take 1.20 and 1.16 ns.
+the wake edges take 1.20 and 1.16 ns. Timed from the W0 clock edge, with the flip-flop's clock-to-Q, SLP
+reaches 10 % at 1.19 ns and SLP_N 90 % at 1.33 ns at ss_cold (1.78 and 1.64 ns with VDD 10 % low, review
+run of the driver with its real loads), against the 1 ns that the wake budget gives the switches. The
+first read is clocked 30 ns after W0, so the wake row loses no margin that it needs.
 
 The standby bench counts the driver in the array figure, because its current comes from VDDA. At ff_hot
 the figure rose from 200.6 to 210.0 pA/bit, the driver's 9.4 pA/bit. At tt the bench reads 4.06 pA/bit

@@ -251,6 +251,69 @@ def test_select_after_the_wordline_reads_negative(tmp_path):
     assert select_ns == pytest.approx(-0.300, abs=0.002)
 
 
+# CLOCK DELAY AND IDLE WORDLINES
+
+def delay_cycles():
+    return [host.Cycle(start=40 * NS), host.Cycle(start=60 * NS, ce=1, address=3),
+            host.Cycle(start=80 * NS, ce=1, address=12), host.Cycle(start=100 * NS)]
+
+
+def delay_sources(lags_ps, stop):
+    """GO rises at the 70 ns edge and falls at the 110 ns edge, 0.3 ns after each; CKD rises lags_ps after GO."""
+    go_rise, go_fall = 70.3 * NS, 110.3 * NS
+    go = [(0, 0), (go_rise - 50e-12, 0), (go_rise + 50e-12, VDD), (go_fall - 50e-12, VDD),
+          (go_fall + 50e-12, 0), (stop, 0)]
+    ckd = [(0, 0)]
+    for edge, lag in zip((50 * NS, 70 * NS, 90 * NS, 110 * NS), (600, lags_ps[0], 600, lags_ps[1])):
+        rise = edge + 0.3 * NS + lag * 1e-12
+        ckd += [(rise - 50e-12, 0), (rise + 50e-12, VDD), (edge + 10 * NS, VDD), (edge + 10.1 * NS, 0)]
+    return [source("xdut.go", go), source("xdut.xtim.ckd", ckd + [(stop, 0)])]
+
+
+def test_go_edges_of_the_read_bench():
+    edges = [(round(cycle.start / NS), direction) for cycle, direction in host.go_edges(host.read_host().cycles)]
+    assert edges == [(40, "rise"), (140, "fall")]
+
+
+@pytest.mark.parametrize("lags", [(150, 400), (400, 150)])
+def test_clock_delay_takes_the_smaller_edge(tmp_path, lags):
+    stop = 125 * NS
+    (delay_ns,) = run(tmp_path, delay_sources(lags, stop), host.clock_delay_lines(delay_cycles()), stop,
+                      ["go_to_ckd_ns"], "100n")
+    assert delay_ns == pytest.approx(0.150, abs=0.002)
+
+
+def test_clock_delay_ahead_of_go_reads_negative(tmp_path):
+    stop = 125 * NS
+    (delay_ns,) = run(tmp_path, delay_sources((300, -100), stop), host.clock_delay_lines(delay_cycles()), stop,
+                      ["go_to_ckd_ns"], "100n")
+    assert delay_ns == pytest.approx(-0.100, abs=0.002)
+
+
+@pytest.mark.parametrize("rows", [(3, 12), (12, 3)])
+def test_idle_wordline_takes_the_highest_pulse(tmp_path, rows):
+    stop = 125 * NS
+    sources = []
+    for row in (3, 12):
+        # an access pulse before the idle cycle, which the figure leaves out
+        sources.append(source(f"xdut.wl{row}", [(0, 0), (95 * NS, 0), (95.1 * NS, VDD), (99 * NS, VDD),
+                                                 (99.1 * NS, 0), (stop, 0)]))
+        glitch = 0.08 if row == rows[0] else 0.02
+        sources.append(source(f"xdut.wwl{row}", [(0, 0), (112 * NS, 0), (112.2 * NS, glitch), (112.4 * NS, 0),
+                                                  (stop, 0)]))
+    lines = host.idle_lines(delay_cycles(), [3, 12])
+    (idle_uv,) = run(tmp_path, sources, lines, stop, ["idle_wordline_uv"], "100n")
+    assert idle_uv == pytest.approx(80000, abs=500)
+
+
+def test_idle_wordline_counts_a_negative_swing(tmp_path):
+    stop = 125 * NS
+    sources = [source(f"xdut.{line}{row}", [(0, 0), (stop, 0)]) for row in (3, 12) for line in ("wl", "wwl")]
+    sources[0] = source("xdut.wl3", [(0, 0), (113 * NS, 0), (113.2 * NS, -0.06), (113.4 * NS, 0), (stop, 0)])
+    (idle_uv,) = run(tmp_path, sources, host.idle_lines(delay_cycles(), [3, 12]), stop, ["idle_wordline_uv"], "100n")
+    assert idle_uv == pytest.approx(60000, abs=500)
+
+
 # CELL RAILS
 
 @pytest.mark.parametrize("columns", [(3, 7), (7, 3)])

@@ -143,11 +143,12 @@ def test_unsettled_sleep_fails_the_inverse_pass(tmp_path):
 
 def test_read_bench_figures(tmp_path):
     write_samples(tmp_path, host.read_host())
-    (tmp_path / "read.txt").write_text("3.1 0.8 0.04 120.5 8.2 0.35 0.61\n")
+    (tmp_path / "read.txt").write_text("3.1 0.8 0.04 120.5 8.2 0.35 0.61 0.16 1.2\n")
     result = macro_check.read(tmp_path, VDD)
     assert result == pytest.approx({"access_ns": 3.1, "wwl_to_precharge_ns": 0.8, "wlb_to_wl_ns": 0.04,
                                     "vddc_droop_mv": 120.5, "vssc_lift_mv": 8.2, "vddc_droop_pct": 10.041667,
                                     "vssc_lift_pct": 0.683333, "precharge_to_wlb_ns": 0.35, "sel_to_wl_ns": 0.61,
+                                    "go_to_ckd_ns": 0.16, "idle_wordline_uv": 1.2,
                                     "proven_bits": 48, "errors": 0})
     write_samples(tmp_path, host.read_host(), flips={("one", 0, 4)})
     assert macro_check.read(tmp_path, VDD)["access_ns"] == macro_check.UNMEASURED
@@ -225,6 +226,6 @@ def test_short_sleep_file_fails(tmp_path, monkeypatch):
 
 def test_short_read_file_fails(tmp_path, monkeypatch):
     write_samples(tmp_path, host.read_host())
-    (tmp_path / "read.txt").write_text("3.1 0.8 0.04 120.5 8.2 0.35\n")
+    (tmp_path / "read.txt").write_text("3.1 0.8 0.04 120.5 8.2 0.35 0.61 0.16\n")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert macro_check.main(["read", str(tmp_path)]) == 1
