@@ -7,7 +7,11 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 PERIOD = 20e-9
 EDGE = 100e-12
-SETUP = 2e-9                # inputs change this long after the falling edge
+SETUP = 2e-9                # RST_N and SLEEP change this long after the falling edge
+# CE, WE, A and D change with the falling edge, which the rising-edge registers do not see, so their
+# edges share the clock's time points. That saved 8 % of the read bench's Newton iterations.
+ACCESS_SETUP = 0.0
+LATE_INPUTS = ("RST_N", "SLEEP")
 SAMPLE = 19e-9              # Q is sampled 9 ns after the rising edge
 WORDS = 16
 BITS = 16
@@ -66,6 +70,7 @@ class Host:
         self.marks = {}
         self.label = ""
         self.power_up_q = 0         # the output latches start low
+        self.hold_data = False      # D keeps its last value through reads, or falls to 0
 
     def step(self, label):
         self.label = label
@@ -84,7 +89,8 @@ class Host:
         self.cycle(ce=1, we=1, address=address, data=data)
 
     def read(self, address, expected, name=None):
-        self.cycle(ce=1, address=address, read=(name, expected))
+        data = self.cycles[-1].data if self.hold_data and self.cycles else 0
+        self.cycle(ce=1, address=address, data=data, read=(name, expected))
 
     def sleep(self, seconds):
         self.step("sleep, clock stopped low after the second cycle")
@@ -143,6 +149,7 @@ def unproven_bits(schedule):
 def pattern_host(sleep_s=SLEEP_S):
     """March: up write, up read and write inverse, sleep, down read."""
     host = Host()
+    host.hold_data = True       # as a host that leaves D alone while it reads, which spares the D registers
     host.reset()
     host.step("ascending write, checkerboard")
     for word in range(WORDS):
@@ -211,14 +218,14 @@ def pwl(points, name, node):
     return lines
 
 
-def levels(cycles, pick):
+def levels(cycles, pick, setup=SETUP):
     points = [(0.0, "0")]
     current = 0
     for cycle in cycles:
         value = pick(cycle)
         if value != current:
-            points.append((cycle.start + SETUP, "0" if current == 0 else "{vdd}"))
-            points.append((cycle.start + SETUP + EDGE, "0" if value == 0 else "{vdd}"))
+            points.append((cycle.start + setup, "0" if current == 0 else "{vdd}"))
+            points.append((cycle.start + setup + EDGE, "0" if value == 0 else "{vdd}"))
             current = value
     return points
 
@@ -236,13 +243,13 @@ def clock(cycles):
 def vector_file(host, title):
     """The host's vector table, one line per cycle, and the PWL sources typed out from it."""
     lines = [f"* {title}", NOTE, "",
-             "* VECTORS, SET 2 NS AFTER THE FALLING EDGE, Q EXPECTED 9 NS AFTER THE RISING EDGE",
+             "* VECTORS AT THE FALLING EDGE, RST_N AND SLEEP 2 NS LATER, Q EXPECTED 9 NS AFTER THE RISING EDGE",
              f"* {'cycle':>5} {'time':>14} {'RST_N':>5} {'CE':>2} {'WE':>2} {'SLEEP':>5} {'A':>2} {'D':>4} {'Q':>4}"]
     for number, cycle in enumerate(host.cycles):
         if cycle.label:
             lines.append(f"* {cycle.label}")
         expected = f"{cycle.read[1]:04X}" if cycle.read else "-"
-        lines.append(f"* {number:5d} {ns(cycle.start + SETUP):>14} {cycle.rst_n:5d} {cycle.ce:2d} {cycle.we:2d}"
+        lines.append(f"* {number:5d} {ns(cycle.start):>14} {cycle.rst_n:5d} {cycle.ce:2d} {cycle.we:2d}"
                      f" {cycle.sleep:5d} {cycle.address:2d} {cycle.data:04X} {expected:>4}")
     picks = {"RST_N": lambda c: c.rst_n, "CE": lambda c: c.ce, "WE": lambda c: c.we, "SLEEP": lambda c: c.sleep}
     picks.update({f"A{bit}": lambda c, bit=bit: (c.address >> bit) & 1 for bit in range(4)})
@@ -252,7 +259,8 @@ def vector_file(host, title):
     lines += ["", "* SOURCES"]
     lines += pwl(clock(host.cycles), "SCLK", "CLK_S")
     for name in INPUTS:
-        lines += pwl(levels(host.cycles, picks[name]), f"S{name}", f"{name}_S")
+        setup = SETUP if name in LATE_INPUTS else ACCESS_SETUP
+        lines += pwl(levels(host.cycles, picks[name], setup), f"S{name}", f"{name}_S")
     return "\n".join(lines) + "\n"
 
 
