@@ -289,6 +289,132 @@ them, with read runs at four corners.
      - EN drives the ROWEN gate again.
      - reading.
 
+Review of the drawn column
+--------------------------
+
+The macro was read again once every row of the specification had been built, with short runs of one
+column or of the macro at one corner each. C1, C2, C5 and C10 wait for the column at the cell pitch and
+stand in signoff/pending under the keys named. The figures in the last column come from the runs named
+there (extracted column, schematic periphery).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The periphery is placed by a small placer and track router, 11.36 um wide against the 3.515 um cell
+       and as tall as the array, so sixteen columns would not abut and each bitline carries 34 fF.
+     - serious
+     - Not built yet. The periphery is to be drawn at the cell pitch as leaf functions of explicit
+       coordinates, and the sixteen columns side by side as the block array.
+     - pending ``column_pitch``.
+   * - C2
+     - Unequal wire on SET_N and RESET_N and on LATCH and LATCH_N sets a systematic sense offset of +12 to
+       +36 mV at every corner.
+     - serious
+     - Not built yet. Two mirror halves about the column's centre line with an ABBA input row.
+     - pending ``sense_amp_wiring``.
+   * - C3
+     - The upper switch's gate came from a kit buffer on VDD while its source is on VDDA. With VDD 10 %
+       below VDDA at ff_hot, VDDC rose to within 27 mV of VDDA and standby reached 313.9 pA/bit.
+     - serious
+     - cells/switch_driver.spice on VDDA drives SLP and SLP_N, with SLPR and SLP_NR on NMOS gates only
+       (doc/periphery_standby.rst).
+     - own rows ``standby_vdd_low`` and ``standby_vdd_high`` at ff_hot, 300 pA/bit (standby bench).
+   * - C4
+     - CI's simulations added up to about 380 CPU minutes, so 2 cores would run for over three hours.
+     - serious
+     - The sleep at a 100 us step limit, one reset cycle, access inputs with the falling edge, the sense
+       search on the amplifier alone, a cheaper standby bench, and the standby fault on one run.
+     - runs/bench_times.rst and the two-core CI run recorded there; pending ``ci_time`` while the budget
+       is missed.
+   * - C5
+     - VDDC drops by 17 to 25 % of the supply and VSSC lifts by 7 to 10 % in every active cycle.
+     - serious
+     - The read bench prints both as a share of the supply. The fix waits for the shorter bitline.
+     - ``read.vddc_droop_pct`` and ``read.vssc_lift_pct`` at every corner; pending ``active_droop``.
+   * - C6
+     - The power window counted 9 write recoveries for 8 writes, and its words toggled only 8 to 16
+       outputs per read.
+     - minor
+     - An exact window of 8 writes and 8 reads from 5 ns after a falling edge, with three words taking
+       turns so that every write flips its 16 cells and every read its 16 outputs. This gives 203.1 uW at
+       tt, above the 200 uW row.
+     - ``active_power``, in the pending list with its cause; tests/test_macro_check.py.
+   * - C7
+     - The standby mismatch-mean row took its draws from alternating data, 6.5 % below all zeros.
+     - minor
+     - The hold bench holds all zeros, which also gives the lower SNM at fs_hot and ff_hot, and prints
+       its leakage only when every cell holds a zero.
+     - ``standby_leakage_mismatch_mean`` and ``hold_snm``.
+   * - C8
+     - CKD rose within 1 ps of GO at ss_cold and 10 ps ahead of A_Q, so it covered neither, and a GO
+       falling after an access left 8 ps before EN could pulse.
+     - minor
+     - Two more long-channel stages: CKD now rises 164 ps after GO at ss_cold, 150 ps at tt and 137 ps at
+       ff_hot. The predecode is covered by ROWEN and the decoder's enable buffer, and WL rises 0.36 to
+       0.60 ns after the last SEL edge.
+     - own rows ``clock_delay_after_go`` and ``idle_wordline``; ``read.sel_to_wl_ns`` printed.
+   * - C9
+     - The datasheet said every input is sampled on the rising edge, and READY falling does not mean the
+       switches are open.
+     - minor
+     - The pin table and the sleep text give SLEEP's falling edge and say when the clock may stop.
+       ASLEEP comes with deep standby.
+     - reading.
+   * - C10
+     - The macro's row wire estimates (12 to 15 fF, 64 um) disagree with the drawn column's width.
+     - minor
+     - Not built yet. The drawn array's extraction is to replace them.
+     - pending ``column_pitch``.
+
+Review of the switch drivers and the clock delay
+------------------------------------------------
+
+The switch drivers on VDDA (C3) change a supply and the clock delay (C8) the timing order, so both were
+read against the specification by a reviewer who had no part in them. The reviewer ran the read bench at
+ss_cold and ff_hot, copies of it with probes at four corners, and the driver with its real loads at five
+corners and three supply ratios. No serious fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With VDDA up and VDD still at 0 V, SLPR and SLP_NR are both low and the level shifter has no state:
+       SLP sat at 1.06 V with 4 uA through the SLP_N stage at ff_hot, and at 0.74 V at ss_cold.
+     - minor
+     - The datasheet asks for VDD with or before VDDA. A VDDA power-on default is not built yet.
+     - pending ``switch_driver_power_up``.
+   * - S2
+     - The model's wake and sequencer decks still drive the switch gates from kit buffers.
+     - minor
+     - Not done yet.
+     - pending ``model_switch_driver``.
+   * - S3
+     - Timed from W0 at ss_cold, SLP reaches 10 % at 1.19 ns and SLP_N 90 % at 1.33 ns, past the 1 ns that
+       the wake budget gives the switches, and the note timed them from SLPR.
+     - minor
+     - The note gives both timings. The first read is clocked 30 ns after W0, so the wake row keeps its
+       margin.
+     - ``wake`` row at ss_cold (pattern bench).
+   * - S4
+     - Nothing measured the wordlines after GO falls, which the clock delay guards.
+     - minor
+     - The read bench prints CKD after GO at both GO edges and the wordlines' highest level through the
+       idle cycle after the last access.
+     - own rows ``clock_delay_after_go`` and ``idle_wordline``, tests/test_deck_measurements.py.
+
 Departures from the plan
 ------------------------
 

@@ -211,3 +211,14 @@ CKD, the delayed clock that opens the access window with GO, rose within 1 ps of
 10 ps ahead of A_Q, so the window opened on GO and a GO falling after an access left only 8 ps before EN
 could pulse. Two more long-channel stages put CKD 164 ps after GO at ss_cold and 137 ps at ff_hot, and
 the read access grew by 0.10 to 0.17 ns.
+
+Active power with every bit flipping
+------------------------------------
+
+The power bench's window opened on the last fill write's falling edge and counted nine write recoveries
+for eight writes, and its words flipped only some cells and outputs. With an exact window of eight
+writes and eight reads, in which every write flips the 16 cells of its word and every read the 16
+outputs, the macro draws 203.1 uW at tt against the specification's 200 uW (147.8 from VDD, 55.3 from
+VDDA). D held through the reads gave 203.3 uW and the old four-stage clock delay 202.8 uW, so the extra
+flips set the figure. No fix is in yet. The 34 fF of drawn bitline that every write swings are the
+largest share, and the column at the cell pitch shortens them. The row stands in signoff/pending.
