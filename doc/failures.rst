@@ -220,5 +220,6 @@ for eight writes, and its words flipped only some cells and outputs. With an exa
 writes and eight reads, in which every write flips the 16 cells of its word and every read the 16
 outputs, the macro draws 203.1 uW at tt against the specification's 200 uW (147.8 from VDD, 55.3 from
 VDDA). D held through the reads gave 203.3 uW and the old four-stage clock delay 202.8 uW, so the extra
-flips set the figure. No fix is in yet. The 34 fF of drawn bitline that every write swings are the
-largest share, and the column at the cell pitch shortens them. The row stands in signoff/pending.
+flips set the figure. No fix is in yet. Every write swings one 34 fF bitline of each column across the
+supply, about 20 uW at four writes in 160 ns by C V^2 f, and the column at the cell pitch shortens those
+bitlines. The row stands in signoff/pending.
