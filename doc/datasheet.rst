@@ -162,8 +162,10 @@ Across the five corners and three temperatures (-20, 27 and 85 C) the model lies
 transistors, and its rails within 4 mV of theirs (runs/model_sweep.csv). The largest error, 3.9 %, is at
 ss_cold and -20 C, where the gate current of the NI devices on WLB is 40 % of the figure. Note that the
 model bench compares the model with the column's own operating point at the corner. The standby bench
-runs the whole macro from active into sleep, and at ss_cold its transient still lies 6.4 mV from that
-operating point after 15 ms, so its figure there is 9 % lower (0.157 against 0.173 pA/bit).
+runs the whole macro from active into sleep, and at ss_cold its transient still lies 6.1 mV from that
+operating point after 15 ms, though its current there agrees with the operating point's (0.173 pA/bit).
+The standby bench also counts the switch driver's VDDA current (9.4 pA/bit at ff_hot), which the model
+and the column's operating point leave out, because the one driver serves all sixteen columns.
 
 **Hold failure.** A cell loses its data when its hold SNM reaches zero, so its failure probability at a
 cell voltage V is the Gaussian tail Q(mean(V) / sigma(V)), with mean and sigma interpolated from
@@ -191,17 +193,19 @@ powers from the model's current balance (the awake one with VDDC at the supply a
 .. include:: model_results.rst
 
 At the settled standby rails no corner comes near a hold failure. There the hold bench, with mismatch on
-the cells and the switches, puts the SNM's mean 16 sigma or more above zero (225 mV with a sigma of
+the cells and the switches, puts the SNM's mean 15 sigma or more above zero (220 mV with a sigma of
 14 mV at fs_hot). The sweep holds the rails fixed, so its sigma of 5 to 8 mV leaves out the switches'
 mismatch, and it was run at tt, ss_cold and fs_hot only. Its Gaussian tail stays below one cell in 10^9
 down to about 0.22 V at tt and at every swept voltage from 0.2 V at ss_cold. At fs_hot the cells hold
 with margin from 0.3 V, while at 0.2 V 24 of 30 lost their data.
 
-The sense amplifier's worst read is a one at ss_cold. There the split of 158 mV (sigma 20 mV) and the
-offset of 18 mV (sigma 15 mV) leave the mean 5.6 combined sigmas from a wrong read, or 1.4e-8 per read
-of a bit. The model takes split and offset as independent, which is pessimistic here, because the sense
-bench's own margin, split less offset per sample, has a sigma of 20 mV against the 25 mV that the two
-add up to.
+The sense amplifier's worst read is a one at ss_cold. There the split of 151 mV (sigma 19 mV) and the
+offset of 25 mV (sigma 15 mV) leave the mean 5.2 combined sigmas from a wrong read, or 8.5e-8 per read
+of a bit. The model takes split and offset as independent. In this run's samples the sense bench's own
+margin, split less offset per sample, has a sigma of 28 mV against the 24 mV that the two add up to, so
+its mean lies only 4.5 of its own sigmas from zero and the model's figure is optimistic there. The draws
+differ from those of earlier runs, because access_timing gained four devices and every later device of
+the sense deck now takes another draw.
 
 The break-even sleep is under 10 us on fast, hot silicon, where leakage dominates, and 4.3 ms on slow,
 cold silicon. A sensor at 30 frames per second that sleeps for most of each 33 ms frame therefore saves
@@ -237,8 +241,10 @@ in a 45 nm process. We changed the following, and why:
 Known limits
 ------------
 
-- The standby stretch of 150 pA/bit is not met (200.6 pA/bit at ff_hot). Three recorded attempts are in
-  doc/switch_study.rst.
+- The standby stretch of 150 pA/bit is not met (210.0 pA/bit at ff_hot, of which 9.4 is the switch
+  driver). Three recorded attempts are in doc/switch_study.rst.
+- Active power is 203.1 uW at tt against 200 uW with every cell and output flipping in an exact window
+  of eight writes and eight reads (doc/failures.rst).
 - The sense amplifier's latch halves carry unequal wire in the drawn column, which adds a systematic
   offset of +20 to +48 mV (doc/failures.rst). The margins above include it.
 - The column periphery is 11.4 um wide against a 3.5 um cell, so the columns would not abut at the cell

@@ -31,8 +31,10 @@ picoamperes per bit on fast, hot silicon and wakes for a read within 40 ns.
 ```
 
 One word is one row, so there is no column multiplexer. Each column carries its own switches and virtual
-rails. One column is drawn (layout/column.py, the kit's PCells placed by a short script) and every bench
-that holds it simulates its extraction. The design notes are in doc/: the switch study
+rails. The gates of all the switches are driven from VDDA, the macro's always-on supply, by one cell
+(cells/switch_driver.spice), so VDD may lie 10 % below or above VDDA in standby. One column is drawn
+(layout/column.py, the kit's PCells placed by a short script) and every bench that holds it simulates its
+extraction. The design notes are in doc/: the switch study
 (doc/switch_study.rst), the design review (doc/design_review.rst), the periphery's standby current
 (doc/periphery_standby.rst) and the failures met on the way (doc/failures.rst).
 
@@ -46,24 +48,29 @@ simulated from its Magic extraction while the decoder, wordline drivers, access 
 stay schematic (with estimated wire loads) or kit cells; *model* means the Python model in model/. Rows
 that are not met, and findings still open, are listed in signoff/pending.
 
-Unless named otherwise, the figures below come from the CI run of commit 34e03b6 (`.ci/run` on a clean
-clone, SIGNOFF PASS on both configurations, every binding row met).
+Unless named otherwise, the figures below come from the two-core CI run of commit f721c37
+(`taskset -c 0,1 bash .ci/run` on a clean clone). It ended SIGNOFF PASS on signoff/column.toml and
+SIGNOFF OPEN on signoff/pirstandbyram.toml, where active_power is the one missed row and stands in
+signoff/pending.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
 | pattern_typical, pattern: checkerboard and inverse in march order, sleep, wake, 512 scored bits at 50 MHz | 0 bits | 0 at every corner, 512 of 512 bits proven | all | extracted, pattern bench |
-| wake: clock edge that ends sleep to the first correct read output | 40 ns | 33.6 ns (tt 32.3, ff_hot 31.7 ns) | ss_cold | extracted, pattern bench |
-| read_access: clock edge to valid Q, whole macro | 5 ns | 3.41 ns (tt 2.15, ff_hot 1.58 ns) | ss_cold | extracted, read bench |
+| wake: clock edge that ends sleep to the first correct read output | 40 ns | 33.7 ns (tt 32.4, ff_hot 31.8 ns) | ss_cold | extracted, pattern bench |
+| read_access: clock edge to valid Q, whole macro | 5 ns | 3.58 ns (tt 2.28, ff_hot 1.69 ns) | ss_cold | extracted, read bench |
 | write_release_order, wlb_before_wordline, wlb_after_precharge (own rows) | above 0 ns | 0.42, 0.17 and 0.33 ns | ff_hot, sf_cold, ff_hot | extracted, read bench |
-| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | 80.7 mV | ss_cold | extracted, sense bench |
-| sense_margin_zero | 30 mV | 69.7 mV | sf_cold | extracted, sense bench |
-| hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | 177.9 mV | ss_cold | extracted, hold bench |
+| clock_delay_after_go (own row): GO changing to the delayed clock rising | above 0 ns | 0.137 ns | ff_hot | extracted, read bench |
+| idle_wordline (own row): WL and WWL through the idle cycle after an access | 50 mV | 6.8 uV | ff_hot | extracted, read bench |
+| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | 40.3 mV | sf_cold | extracted, sense bench |
+| sense_margin_zero | 30 mV | 69.0 mV | sf_cold | extracted, sense bench |
+| hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | 178.0 mV | ss_cold | extracted, hold bench |
 | write_margin_zero and _one (own rows): mean less 3 sigma of 100 samples | 0 mV | 304.8 / 375.1 mV | sf_cold | schematic cell, write-margin bench |
-| active_power: alternating writes and reads at 50 MHz | 200 uW | 197.4 uW | tt | extracted, power bench |
-| standby_leakage: array, switches, bitlines and NI gates | 300 pA/bit | 200.6 pA/bit (VDDA 190.5, NI gates 10.1) | ff_hot | extracted, standby bench |
-| standby_leakage_stretch | 150 pA/bit | not met, same figure | ff_hot | extracted, standby bench |
-| standby_leakage_mismatch_mean (own row): one column, mean of 100 draws | 300 pA/bit | 200.5 pA/bit (sigma 17) | ff_hot | extracted, hold bench |
-| standby_start: settled transient against the operating point | 20 mV | 6.4 mV | ss_cold | extracted, standby bench |
+| active_power: 8 writes and 8 reads at 50 MHz, every cell and output flipping | 200 uW | not met, 203.1 uW | tt | extracted, power bench |
+| standby_leakage: array, switches and their gate driver, bitlines and NI gates | 300 pA/bit | 210.0 pA/bit (VDDA 200, NI gates 10.1) | ff_hot | extracted, standby bench |
+| standby_vdd_low, standby_vdd_high (own rows): VDD 10 % below or above VDDA | 300 pA/bit | 204.9 and 205.3 pA/bit | ff_hot | extracted, standby bench |
+| standby_leakage_stretch | 150 pA/bit | not met, 210.0 pA/bit | ff_hot | extracted, standby bench |
+| standby_leakage_mismatch_mean (own row): one column holding all zeros, mean of 100 draws | 300 pA/bit | 213.6 pA/bit | ff_hot | extracted, hold bench |
+| standby_start: settled transient against the operating point | 20 mV | 6.1 mV | ss_cold | extracted, standby bench |
 | model_agreement: model against the column's operating point | 20 % | 3.9 % (within 1.6 % at the other corners) | ss_cold | model and extracted column, model bench |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | tt | Icarus, RTL and gate netlist |
 | sequencer_routing, setup and hold slack (slow and fast, 5 % derate) | 0, above 0 ns | 0 violations, 5.16 ns, 0.111 ns | tt | OpenROAD flow of sram_ctrl |
@@ -80,10 +87,12 @@ that assumes the columns abut at the drawn width.
 
 The planted faults are caught: a missing substrate tie by DRC, a sense input pair at a fifth of its width
 by a wrong read (signoff/column.toml), READY raised without the wake count by the sequencer bench, and the
-lower main switch drawn ten times wide by the standby mismatch-mean row (462.6 pA/bit against 300).
+lower main switch drawn ten times wide by the standby row (451.2 pA/bit against 300 in a run outside CI).
 
 Corner crossings (ss_hot, ff_cold, sf_hot, fs_cold) were run once outside CI with each block's shortest
-bench (runs/crossings.txt), and the clock held high for 1 us after a read at ff_hot (runs/dr8.txt).
+bench (runs/crossings.txt), and the clock held high for 1 us after a read at ff_hot (runs/dr8.txt). Both
+were run before the switch drivers moved to VDDA and the clock delay of access_timing grew, and have not
+been run again since.
 
 ## Commands
 
