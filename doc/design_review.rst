@@ -325,7 +325,8 @@ there (extracted column, schematic periphery).
      - serious
      - cells/switch_driver.spice on VDDA drives SLP and SLP_N, with SLPR and SLP_NR on NMOS gates only
        (doc/periphery_standby.rst).
-     - own rows ``standby_vdd_low`` and ``standby_vdd_high`` at ff_hot, 300 pA/bit (standby bench).
+     - own rows ``standby_vdd_low`` and ``standby_vdd_high`` at ff_hot, 300 pA/bit (204.9 and
+       205.3 pA/bit, standby bench, two-core CI run of f721c37).
    * - C4
      - CI's simulations added up to about 380 CPU minutes, so 2 cores would run for over three hours.
      - serious
@@ -359,7 +360,8 @@ there (extracted column, schematic periphery).
      - Two more long-channel stages: CKD now rises 164 ps after GO at ss_cold, 150 ps at tt and 137 ps at
        ff_hot. The predecode is covered by ROWEN and the decoder's enable buffer, and WL rises 0.36 to
        0.60 ns after the last SEL edge.
-     - own rows ``clock_delay_after_go`` and ``idle_wordline``; ``read.sel_to_wl_ns`` printed.
+     - own rows ``clock_delay_after_go`` (0.137 ns at ff_hot, the least) and ``idle_wordline`` (6.8 uV);
+       ``read.sel_to_wl_ns`` printed.
    * - C9
      - The datasheet said every input is sampled on the rising edge, and READY falling does not mean the
        switches are open.

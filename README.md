@@ -87,7 +87,7 @@ that assumes the columns abut at the drawn width.
 
 The planted faults are caught: a missing substrate tie by DRC, a sense input pair at a fifth of its width
 by a wrong read (signoff/column.toml), READY raised without the wake count by the sequencer bench, and the
-lower main switch drawn ten times wide by the standby row (451.2 pA/bit against 300 in a run outside CI).
+lower main switch drawn ten times wide by the standby row (451.2 pA/bit against 300).
 
 Corner crossings (ss_hot, ff_cold, sf_hot, fs_cold) were run once outside CI with each block's shortest
 bench (runs/crossings.txt), and the clock held high for 1 us after a read at ff_hot (runs/dr8.txt). Both
