@@ -136,10 +136,6 @@ def inverse(word):
     return checker(word) ^ 0xFFFF
 
 
-def unique(word):
-    return (word * 0x1111) ^ 0x5A5A
-
-
 def unproven_bits(schedule):
     return sum(BITS - bin(read.changing).count("1") for read in schedule.reads())
 
