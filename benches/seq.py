@@ -77,7 +77,8 @@ def main():
     totals = {name: 0 for _, name in TESTBENCHES}
     try:
         for model in ("rtl", "gates"):
-            sources = RTL if model == "rtl" else [gate_netlist(scratch), *CELLS]
+            # the RTL instantiates the kit's clock gate, so both runs take the cell models
+            sources = [*RTL, *CELLS] if model == "rtl" else [gate_netlist(scratch), *CELLS]
             for testbench, name in TESTBENCHES:
                 count = simulate(scratch / f"{model}_{testbench}", testbench, sources, name)
                 print(f"seq: {model} {testbench}: {count}", file=sys.stderr)

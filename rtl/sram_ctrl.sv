@@ -16,20 +16,38 @@ module sram_ctrl (
     output logic        READY
 );
 
+    logic data_enable;  // write served at the next rising edge
+    logic data_clock;   // CLK gated by data_enable
+
     // ACCESS REGISTERS
-    // Address and data load on every edge because only GO starts an access.
+    // The address loads on every edge because only GO starts an access.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             A_Q  <= '0;
-            D_Q  <= '0;
             WE_Q <= 1'b0;
             GO   <= 1'b0;
         end else begin
             A_Q  <= A;
-            D_Q  <= D;
             WE_Q <= WE;
             GO   <= CE && READY;
         end
+    end
+
+    // DATA REGISTERS
+    // D_Q is clocked only by a served write, through the kit's latch gate rather than a mapped one,
+    // because synthesis keeps clock gates out of mapping. READY changes at the falling edge and is
+    // latched while CLK is low, so it has half a period to reach the gate.
+    assign data_enable = CE && WE && READY;
+
+    sg13g2_lgcp_1 data_gate (
+        .GCLK (data_clock),
+        .CLK  (CLK),
+        .GATE (data_enable)
+    );
+
+    always_ff @(posedge data_clock or negedge RST_N) begin
+        if (!RST_N) D_Q <= '0;
+        else        D_Q <= D;
     end
 
     // SLEEP SEQUENCER

@@ -106,15 +106,47 @@ def test_netlist_ports_and_cells(netlist):
     instances = [line.split() for line in netlist.splitlines() if line.startswith("X")]
     cells = [fields[-1] for fields in instances]
     assert cells.count("sg13g2_dfrbpq_1") + cells.count("sg13g2_dfrbp_1") == 25
+    assert [cell for cell in cells if "lgcp" in cell] == ["sg13g2_lgcp_1"]
     for fields in instances:
         assert len(fields) == len(kit[fields[-1]]) + 2
         assert fields[-3:-1] == ["VDD", "VSS"]
-        assert not re.search(r"sdf|dl|sighold|fill|decap|lgcp", fields[-1])
+        assert not re.search(r"sdf|dl|sighold|fill|decap|slgcp", fields[-1])
     assert ".include" not in netlist.lower()
 
     # cells only, no 0 V jumpers that write_spice puts between aliased nets
     body = [line for line in netlist.splitlines() if line and not line.startswith("*")]
     assert all(line.upper().startswith(("X", ".SUBCKT", ".ENDS")) for line in body), body
+
+
+def pin_nets(netlist_text):
+    """(cell, {pin: net}) of every instance, with pins in the kit's order."""
+    kit = kit_stubs.read_cells(STDCELL_SPICE.read_text())
+    found = []
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            found.append((fields[-1], dict(zip(kit[fields[-1]], fields[1:-1], strict=True))))
+    return found
+
+
+def test_data_clock_gate(netlist):
+    cells = pin_nets(netlist)
+    gates = [pins for cell, pins in cells if cell == "sg13g2_lgcp_1"]
+    assert len(gates) == 1
+    gate = gates[0]
+    assert gate["CLK"] == "CLK"
+    assert gate["GATE"] not in PORTS and gate["GCLK"] not in PORTS
+
+    # the gated clock reaches the data registers and no other pin
+    loads = [(cell, pin, pins) for cell, pins in cells for pin, net in pins.items()
+             if net == gate["GCLK"] and pins is not gate]
+    assert all(cell.startswith("sg13g2_df") and pin == "CLK" for cell, pin, _ in loads), loads
+    assert sorted(pins["Q"] for _, _, pins in loads) == sorted(f"D_Q{bit}" for bit in range(16))
+
+    # address, WE_Q and GO take every rising edge
+    for output in ["GO", "WE_Q"] + [f"A_Q{bit}" for bit in range(4)]:
+        flops = [pins for cell, pins in cells if cell.startswith("sg13g2_df") and pins["Q"] == output]
+        assert len(flops) == 1 and flops[0]["CLK"] == "CLK", output
 
 
 def test_flop_toggles(netlist, tmp_path):
@@ -206,7 +238,8 @@ def sequence_deck(netlist_path):
         (235, {"GO": 1, "WE_Q": 0}),
         (255, {"GO": 0, "READY": 1, "SLP": 0, "SLP_N": 1}),
     ]
-    for time, address, data in ((57, write_address, write_data), (77, read_address, read_data)):
+    # D_Q keeps the written word through the read
+    for time, address, data in ((57, write_address, write_data), (77, read_address, write_data)):
         registered = {f"A_Q{bit}": value for bit, value in enumerate(bits(address, 4))}
         registered.update({f"D_Q{bit}": value for bit, value in enumerate(bits(data, 16))})
         checks.append((time, registered))

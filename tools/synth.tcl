@@ -10,7 +10,8 @@ if {![file readable $liberty]} {
     error "cannot read $liberty"
 }
 
-# Scan flops, latches, clock gates, bus holders and physical-only cells stay out of the netlist.
+# Scan flops, latches, clock gates, bus holders and physical-only cells stay out of mapping.
+# A kit cell instantiated in the RTL is a blackbox from the Liberty and passes through unmapped.
 set excluded {sg13g2_sdf* sg13g2_dl* sg13g2_lgcp* sg13g2_slgcp* sg13g2_sighold sg13g2_fill* sg13g2_decap* sg13g2_antenna* sg13g2_ebufn* sg13g2_einvn*}
 set dont_use {}
 foreach pattern $excluded {
@@ -38,6 +39,7 @@ opt_clean -purge
 # CHECKS
 check -assert -noinit
 select -assert-none t:$*
+select -assert-count 1 t:sg13g2_lgcp_1
 stat -liberty $liberty
 
 write_verilog -noattr -noexpr $output

@@ -37,7 +37,7 @@ module tb_seq;
     logic        we_model = 1'b0;
 
     // random coverage
-    int sleeps, wakes, wake_requests, sleeps_reset, accesses, stopped_sleeps;
+    int sleeps, wakes, wake_requests, sleeps_reset, accesses, writes, stopped_sleeps;
 
     function automatic logic ready_model();
         return phase == AWAKE;
@@ -60,9 +60,12 @@ module tb_seq;
         if (RST_N) begin
             go_model = CE && ready_model();
             a_model = A;
-            d_model = D;
             we_model = WE;
             if (go_model) accesses++;
+            if (go_model && WE) begin
+                d_model = D;
+                writes++;
+            end
         end
     endtask
 
@@ -188,7 +191,7 @@ module tb_seq;
     // DIRECTED CASES
     typedef enum {
         ACCESS_WITH_SLEEP, CE_THROUGH_SLEEP, SLEEP_DURING_WAKE, RESET_IN_SLEEP,
-        RESET_WITH_CLOCK_STOPPED, CLOCK_STOPPED_IN_SLEEP, RANDOM, CASE_COUNT
+        RESET_WITH_CLOCK_STOPPED, CLOCK_STOPPED_IN_SLEEP, DATA_HELD_BETWEEN_WRITES, RANDOM, CASE_COUNT
     } case_t;
 
     bit done [CASE_COUNT];
@@ -251,7 +254,7 @@ module tb_seq;
         expect_state("W1", 1'b0, 1'b1, 1'b0);
         rising_half();
         expect_state("access after W1", 1'b1, 1'b1, 1'b0);
-        expect_access("access after W1", 1'b0, 4'ha, 16'h5a5a);
+        expect_access("access after W1", 1'b0, 4'ha, 16'ha5a5);
         falling_half();
         finish_case(ACCESS_WITH_SLEEP);
     endtask
@@ -372,7 +375,7 @@ module tb_seq;
         D = 16'h0ff0;
         rising_half();
         expect_state("first rising edge after the stop", 1'b0, 1'b0, 1'b1);
-        expect_access("first rising edge after the stop", 1'b0, 4'h3, 16'h0ff0);
+        expect_access("first rising edge after the stop", 1'b0, 4'h3, 16'h0000);
         falling_half();
         expect_state("W0 after the stop", 1'b0, 1'b0, 1'b0);
         cycle();
@@ -381,6 +384,45 @@ module tb_seq;
         expect_state("access after W1", 1'b1, 1'b1, 1'b0);
         falling_half();
         finish_case(CLOCK_STOPPED_IN_SLEEP);
+    endtask
+
+    // D_Q keeps the last served write through a read and an idle cycle with WE high
+    task automatic data_held_between_writes();
+        restart();
+        CE = 1'b1;
+        WE = 1'b1;
+        A = 4'h1;
+        D = 16'h1234;
+        rising_half();
+        expect_state("write", 1'b1, 1'b1, 1'b0);
+        expect_access("write", 1'b1, 4'h1, 16'h1234);
+        falling_half();
+
+        WE = 1'b0;
+        A = 4'h2;
+        D = 16'hedcb;
+        rising_half();
+        expect_state("read after the write", 1'b1, 1'b1, 1'b0);
+        expect_access("read after the write", 1'b0, 4'h2, 16'h1234);
+        falling_half();
+
+        CE = 1'b0;
+        WE = 1'b1;
+        A = 4'h3;
+        D = 16'h0f0f;
+        rising_half();
+        expect_state("idle cycle", 1'b0, 1'b1, 1'b0);
+        expect_access("idle cycle", 1'b1, 4'h3, 16'h1234);
+        falling_half();
+
+        CE = 1'b1;
+        A = 4'h4;
+        D = 16'hbeef;
+        rising_half();
+        expect_state("next write", 1'b1, 1'b1, 1'b0);
+        expect_access("next write", 1'b1, 4'h4, 16'hbeef);
+        falling_half();
+        finish_case(DATA_HELD_BETWEEN_WRITES);
     endtask
 
     // RANDOM SEQUENCE
@@ -394,6 +436,7 @@ module tb_seq;
         wake_requests = 0;
         sleeps_reset = 0;
         accesses = 0;
+        writes = 0;
         stopped_sleeps = 0;
 
         restart();
@@ -416,9 +459,9 @@ module tb_seq;
 
         $display("tb_seq: %0d sleeps, %0d wakes, %0d requests in the wake count, %0d resets in sleep",
                  sleeps, wakes, wake_requests, sleeps_reset);
-        $display("tb_seq: %0d accesses, %0d clock stops in sleep", accesses, stopped_sleeps);
+        $display("tb_seq: %0d accesses, %0d writes, %0d clock stops in sleep", accesses, writes, stopped_sleeps);
         if (sleeps == 0 || wakes == 0 || wake_requests == 0 || sleeps_reset == 0 || accesses == 0
-                || stopped_sleeps == 0) begin
+                || writes == 0 || stopped_sleeps == 0) begin
             $display("tb_seq: the random sequence missed a transition");
             failures++;
         end
@@ -445,6 +488,7 @@ module tb_seq;
         reset_in_sleep();
         reset_with_clock_stopped();
         clock_stopped_in_sleep();
+        data_held_between_writes();
         random_sequence();
 
         missing = 0;
