@@ -90,27 +90,35 @@ def pattern(folder, vdd):
         errors["inverse"] = len([read for read in schedule.reads() if read.name == "inverse"]) * host.BITS
         wake_ns = UNMEASURED
     scored = scored_bits(schedule)
-    result = {"errors": sum(errors.values()) + scored - proven}
+    wrong = sum(errors.values()) + scored - proven
+    result = {"errors": wrong}
     result.update({f"errors_{name}": count for name, count in errors.items()})
     result.update({"proven_bits": proven, "scored_bits": scored, "wake_ns": wake_ns, "sleep_cell_v": cell_v,
                    "sleep_drift_mv": drift_mv, "sleep_reference_error_mv": reference_mv,
                    "sleep_settled": int(settled)})
+    result.update(access_figures(folder, vdd, wrong))
+    result.update(power_figures(folder))
     return result
 
 
-def read(folder, vdd):
-    schedule = host.read_host()
-    errors, proven = count_errors(schedule, samples(folder / "q_samples.txt"), vdd)
+def access_figures(folder, vdd, wrong):
+    """The read and write timing figures, the idle wordlines and the cell rails of the access cycles."""
     (access_ns, release_ns, wordline_ns, droop_mv, lift_mv, closing_ns, select_ns, delay_ns,
      idle_uv) = numbers(folder / "read.txt", 9)
-    wrong = sum(errors.values()) + scored_bits(schedule) - proven
     if wrong or access_ns <= 0:
         access_ns = UNMEASURED     # a wrong or missing Q has no access time
     return {"access_ns": access_ns, "wwl_to_precharge_ns": release_ns, "wlb_to_wl_ns": wordline_ns,
             "vddc_droop_mv": droop_mv, "vssc_lift_mv": lift_mv, "vddc_droop_pct": share(droop_mv, vdd),
             "vssc_lift_pct": share(lift_mv, vdd), "precharge_to_wlb_ns": closing_ns, "sel_to_wl_ns": select_ns,
-            "go_to_ckd_ns": delay_ns, "idle_wordline_uv": idle_uv,
-            "proven_bits": proven, "errors": wrong}
+            "go_to_ckd_ns": delay_ns, "idle_wordline_uv": idle_uv}
+
+
+def power_figures(folder):
+    """Supply power over the window, printed whether or not a scored bit failed."""
+    total_uw, vdd_uw, vdda_uw = numbers(folder / "power.txt", 3)
+    if total_uw <= 0:
+        total_uw = UNMEASURED
+    return {"active_uw": total_uw, "vdd_uw": vdd_uw, "vdda_uw": vdda_uw}
 
 
 def share(millivolts, vdd):
@@ -121,14 +129,23 @@ def share(millivolts, vdd):
 def power(folder, vdd):
     schedule = host.power_host()
     errors, proven = count_errors(schedule, samples(folder / "q_samples.txt"), vdd)
-    total_uw, vdd_uw, vdda_uw = numbers(folder / "power.txt", 3)
+    result = power_figures(folder)
+    result.update({"proven_bits": proven, "errors": sum(errors.values()) + scored_bits(schedule) - proven})
+    return result
+
+
+def accuracy(folder, vdd):
+    """Timing of the pattern's first cycles; a wrong or missing Q voids the access time."""
+    schedule = host.accuracy_host()
+    errors, proven = count_errors(schedule, samples(folder / "q_samples.txt"), vdd)
+    access_ns, release_ns, delay_ns = numbers(folder / "timing.txt", 3)
     wrong = sum(errors.values()) + scored_bits(schedule) - proven
-    if wrong or total_uw <= 0:
-        total_uw = UNMEASURED      # power of a macro that did not read back is not its active power
-    return {"active_uw": total_uw, "vdd_uw": vdd_uw, "vdda_uw": vdda_uw, "proven_bits": proven, "errors": wrong}
+    if wrong or access_ns <= 0:
+        access_ns = UNMEASURED
+    return {"access_ns": access_ns, "wwl_to_precharge_ns": release_ns, "go_to_ckd_ns": delay_ns, "errors": wrong}
 
 
-BENCHES = {"pattern": pattern, "read": read, "power": power}
+BENCHES = {"pattern": pattern, "power": power, "accuracy": accuracy}
 
 
 def main(argv=None):

@@ -270,9 +270,13 @@ def delay_sources(lags_ps, stop):
     return [source("xdut.go", go), source("xdut.xtim.ckd", ckd + [(stop, 0)])]
 
 
-def test_go_edges_of_the_read_bench():
-    edges = [(round(cycle.start / NS), direction) for cycle, direction in host.go_edges(host.read_host().cycles)]
-    assert edges == [(40, "rise"), (140, "fall")]
+def test_go_edges_of_the_pattern():
+    schedule = host.pattern_host()
+    edges = [(cycle.start, direction) for cycle, direction in host.go_edges(schedule.cycles)]
+    wake = schedule.marks["wake"]
+    assert [direction for _, direction in edges] == ["rise", "fall", "rise", "fall"]
+    assert edges[0][0] == pytest.approx(40 * NS) and edges[1][0] == pytest.approx(schedule.marks["stop"] - 40 * NS)
+    assert edges[2][0] == pytest.approx(wake + 20 * NS) and edges[3][0] == pytest.approx(schedule.time - 20 * NS)
 
 
 @pytest.mark.parametrize("lags", [(150, 400), (400, 150)])
@@ -328,7 +332,7 @@ def test_rails_take_the_worst_column(tmp_path, columns):
                                                            (52 * NS, VDD), (stop, VDD)]))
         sources.append(source(f"xdut.xcol{column}.vssc", [(0, 0), (60 * NS, 0), (61 * NS, lift), (62 * NS, 0),
                                                            (stop, 0)]))
-    lines = host.rail_lines(20 * NS, stop)
+    lines = host.rail_lines([(20 * NS, stop)])
     droop, lift = run(tmp_path, sources, lines, stop, ["vddc_droop_mv", "vssc_lift_mv"], "100n")
     assert droop == pytest.approx(250, abs=0.5)
     assert lift == pytest.approx(60, abs=0.5)
@@ -340,9 +344,24 @@ def test_rails_ignore_power_up(tmp_path):
     for column in range(host.BITS):
         sources.append(source(f"xdut.xcol{column}.vddc", [(0, 0), (10 * NS, VDD), (stop, VDD)]))
         sources.append(source(f"xdut.xcol{column}.vssc", [(0, 0.5), (10 * NS, 0), (stop, 0)]))
-    droop, lift = run(tmp_path, sources, host.rail_lines(20 * NS, stop), stop,
+    droop, lift = run(tmp_path, sources, host.rail_lines([(20 * NS, stop)]), stop,
                       ["vddc_droop_mv", "vssc_lift_mv"], "100n")
     assert droop == pytest.approx(0, abs=0.5) and lift == pytest.approx(0, abs=0.5)
+
+
+def test_rails_leave_out_the_gap_between_windows(tmp_path):
+    stop = 100 * NS
+    sources = [source("vdda", [(0, VDD), (stop, VDD)])]
+    for column in range(host.BITS):
+        # a standby dip between the windows and a small access dip inside the second
+        sources.append(source(f"xdut.xcol{column}.vddc", [(0, VDD), (40 * NS, VDD), (45 * NS, VDD - 0.4),
+                                                           (55 * NS, VDD), (70 * NS, VDD), (71 * NS, VDD - 0.05),
+                                                           (72 * NS, VDD), (stop, VDD)]))
+        sources.append(source(f"xdut.xcol{column}.vssc", [(0, 0), (40 * NS, 0), (45 * NS, 0.3), (55 * NS, 0),
+                                                           (stop, 0)]))
+    windows = [(10 * NS, 35 * NS), (60 * NS, stop)]
+    droop, lift = run(tmp_path, sources, host.rail_lines(windows), stop, ["vddc_droop_mv", "vssc_lift_mv"], "100n")
+    assert droop == pytest.approx(50, abs=0.5) and lift == pytest.approx(0, abs=0.5)
 
 
 # POWER
