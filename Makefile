@@ -5,15 +5,15 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/logic.mk
 
-.PHONY: all generated sim test pytest signoff study write-margin periphery-standby dr8 crossings hold-sweep model-sweep datasheet
+.PHONY: all generated sim test pytest signoff study write-margin periphery-standby dr8 crossings hold-sweep model-sweep accuracy datasheet
 all: logic generated
 
 # GENERATED NETLISTS AND DECKS
 generated:
 	$(PYTHON) cells/gen_levels.py
 	$(PYTHON) benches/host.py
-	git diff --exit-code -- cells/column.spice cells/pirstandbyram.spice cells/row_decoder.spice benches/pattern.sp benches/read.sp benches/power.sp \
-		benches/pattern_vectors.sp benches/read_vectors.sp benches/power_vectors.sp \
+	git diff --exit-code -- cells/column.spice cells/pirstandbyram.spice cells/row_decoder.spice benches/pattern.sp benches/power.sp benches/accuracy.sp benches/accuracy_fine.sp \
+		benches/pattern_vectors.sp benches/power_vectors.sp benches/accuracy_vectors.sp \
 		|| (echo "generated files differ from their generators"; exit 1)
 
 sim: all
@@ -95,6 +95,23 @@ model-sweep: all layout
 			--out build/sim/model_sweep_$$corner || exit 1; \
 	done
 	$(PYTHON) tools/model_sweep.py $(foreach corner,$(MODEL_CORNERS),build/sim/model_sweep_$(corner)/spec) > runs/model_sweep.csv
+
+# CI'S SIMULATOR TOLERANCE AGAINST A TENFOLD TIGHTER ONE
+# The four runs go side by side, so the target takes one core each.
+ACCURACY_CORNERS := tt ss_cold
+accuracy: all layout
+	mkdir -p runs
+	mkdir -p build/sim; pids=""; \
+	for bench in accuracy accuracy_fine; do \
+		for corner in $(ACCURACY_CORNERS); do \
+			$(SIGNOFF) sim signoff/pirstandbyram.toml $$bench --corner $$corner --out build/sim/$${bench}_$$corner \
+				> build/sim/$${bench}_$$corner.log 2>&1 & pids="$$pids $$!"; \
+		done; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	$(PYTHON) tools/accuracy.py --corners $(ACCURACY_CORNERS) \
+		--ci $(foreach corner,$(ACCURACY_CORNERS),build/sim/accuracy_$(corner)) \
+		--reference $(foreach corner,$(ACCURACY_CORNERS),build/sim/accuracy_fine_$(corner)) > runs/accuracy.csv
 
 # DATASHEET TABLES AND PLOTS FROM THE LAST SIGNOFF RUN
 # RUN names that run in the generated tables, for example RUN="the CI run of 5274a1f".
