@@ -42,7 +42,7 @@ def test_sample_without_its_figure_fails(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(tables.TableError):
-        tables.nominal(tmp_path, "read", "tt")
+        tables.nominal(tmp_path, "pattern", "tt")
 
 
 # MODEL REPORT

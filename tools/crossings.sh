@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 
 SIGNOFF=${SIGNOFF:-signoff}
 OUT=build/sim/crossings
-BENCHES=${BENCHES:-"read power hold sense write_margin column_read"}
+BENCHES=${BENCHES:-"power hold sense write_margin column_read"}
 
 # CROSSING CORNERS
 # name, locked corner it starts from, and what moves

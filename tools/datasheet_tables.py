@@ -68,22 +68,20 @@ def build(spec, column_report):
     for corner in CORNERS:
         entry = per_corner[corner]
         entry["pattern"] = nominal(spec, "pattern", corner)
-        entry["read"] = nominal(spec, "read", corner)
         entry["standby"] = nominal(spec, "standby", corner)
         entry["model"] = nominal(spec, "model", corner)
         entry["hold"] = samples(spec, "hold", corner, "snm_mv")
         entry["cell_v"] = samples(spec, "hold", corner, "cell_v")
         entry["one"] = samples(spec, "sense", corner, "margin_one_mv")
         entry["zero"] = samples(spec, "sense", corner, "margin_zero_mv")
-    power = nominal(spec, "power", "tt")
 
     rows = [[corner,
-             number(per_corner[corner]["read"]["access_ns"]),
+             number(per_corner[corner]["pattern"]["access_ns"]),
              number(per_corner[corner]["pattern"]["wake_ns"]),
              f"{per_corner[corner]['pattern']['errors']:.0f} of {per_corner[corner]['pattern']['scored_bits']:.0f}",
-             number(power["active_uw"], 4) if corner == "tt" else "not run"]
+             number(per_corner[corner]["pattern"]["active_uw"], 4)]
             for corner in CORNERS]
-    sections.append(("Access, wake and active power", "extracted column, read, pattern and power benches",
+    sections.append(("Access, wake and active power", "extracted column, pattern bench",
                      table(["Corner", "Read access (ns)", "Wake (ns)", "Pattern errors (bits)", "Active power (uW)"],
                            rows)))
 
