@@ -30,6 +30,9 @@ COMMAND_TIMEOUT = 300  # s for one ngspice command
 VECTORS = ("v(vdd)", "v(clk)", "v(sae)", "v(xcol.bl)", "v(xcol.blb)", "v(q)",
            "v(xcol.xsa.set_n)", "v(xcol.xsa.reset_n)")
 SEARCH_VECTORS = ("v(vdd)", "v(sae)", "v(xcol.xsa.set_n)", "v(xcol.xsa.reset_n)")
+ROW = 5  # row under test, every other row holds the complement
+CELL_VECTORS = (f"v(xcol.xc{ROW}.qb)", *(f"v(xcol.xc{row}.q)" for row in range(16)))
+HOLD_TOLERANCE = 0.01  # V from its held level at the start of a read
 DRAWN = ("w", "l", "delvto", "factuo")  # what the kit's mismatch wrapper draws for each MOS
 # bench net, leaf cell and port of the gates that the other 15 columns and row drivers add
 LOADS = (("WL5", "bitcell", "WL"), ("WWL5", "bitcell", "WWL"), ("WLB5", "bitcell", "WLB"),
@@ -143,6 +146,17 @@ def measure_read(wave, vdd, stored):
                          f"(split at sense enable {1e3 * split:+.1f} mV, then SET_N fell to "
                          f"{lowest[0]:.3f} V and RESET_N to {lowest[1]:.3f} V)")
     return {"split": split, "common_mode": (line + cell_line) / 2, "rise": float(high - low)}
+
+
+def check_stored(wave, vdd, stored):
+    """Cell data at the start of a read, the row under test at `stored` and every other row at its complement."""
+    data = "a one" if stored else "a zero"
+    expected = {f"v(xcol.xc{ROW}.qb)": (1 - stored) * vdd}
+    expected.update({f"v(xcol.xc{row}.q)": (stored if row == ROW else 1 - stored) * vdd for row in range(16)})
+    for name, level in expected.items():
+        start = wave[name][0]
+        if abs(start - level) > HOLD_TOLERANCE:
+            raise BenchError(f"{name} started at {start:.3f} V, not {level:.3f} V, in the read of {data}")
 
 
 def level_is(value, level, vdd):
@@ -520,6 +534,20 @@ def search_offset(spice, vdd, read):
     return bisect(decide, -SEARCH_SPAN, SEARCH_SPAN, SEARCH_STEPS)
 
 
+def read_cell(spice, vdd, stored):
+    # The read stops once Q has passed 90 % of its swing after the clock edge, since the rest of the
+    # cycle costs steps and changes neither the split nor Q. Q is not watched before the edge, so a
+    # read that starts from the wrong data runs on and fails on it.
+    if stored:
+        name, end = "read_one.txt", f"v(q) > {0.9 * vdd:.4g}"
+    else:
+        name, end = "read_zero.txt", f"v(q) < {0.1 * vdd:.4g}"
+    wave = spice.transient(READ_STEP, READ_STOP, name, (*VECTORS, *CELL_VECTORS),
+                           until=f"v(clk) > {vdd / 2:.4g} when {end}")
+    check_stored(wave, vdd, stored)
+    return measure_read(wave, vdd, stored)
+
+
 def simulate(folder, header, netlist, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     deck, probe = write_deck(folder, header, netlist)
@@ -527,17 +555,15 @@ def simulate(folder, header, netlist, vdd):
     start = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=8")
 
     # READS
+    # The read of a zero only alters VSTORED and starts from its own operating point. A reset would
+    # parse the whole deck again.
     spice = Ngspice(deck, folder, folder / "ngspice.log", probe)
     try:
         spice.run(*start)
-        # Each read stops once Q has passed 90 % of its swing, since the rest of the cycle costs steps
-        # and changes neither the split nor Q.
-        one = measure_read(spice.transient(READ_STEP, READ_STOP, "read_one.txt", until=f"v(q) > {0.9 * vdd:.4g}"),
-                           vdd, stored=True)
+        one = read_cell(spice, vdd, stored=True)
         drawn = read_drawn(spice, devices)
-        spice.run("alterparam stored=0", "reset")
-        zero = measure_read(spice.transient(READ_STEP, READ_STOP, "read_zero.txt", until=f"v(q) < {0.1 * vdd:.4g}"),
-                            vdd, stored=False)
+        spice.run("alter vstored dc = 0")
+        zero = read_cell(spice, vdd, stored=False)
         if read_drawn(spice, devices) != drawn:
             raise BenchError("the sense amplifier's mismatch changed between the reads")
     finally:

@@ -68,23 +68,52 @@ CROWEN ROWEN 0 15f
 * STORED DATA
 * Row 5 holds the data under test and every other row its complement, which leaks against the read.
 * The output latch starts at the wrong value, so a correct Q proves that the sense amplifier set it.
-.ic v(xcol.xc5.q)={stored*vdd} v(xcol.xc5.qb)={(1-stored)*vdd}
-.ic v(xcol.xc0.q)={(1-stored)*vdd} v(xcol.xc0.qb)={stored*vdd}
-.ic v(xcol.xc1.q)={(1-stored)*vdd} v(xcol.xc1.qb)={stored*vdd}
-.ic v(xcol.xc2.q)={(1-stored)*vdd} v(xcol.xc2.qb)={stored*vdd}
-.ic v(xcol.xc3.q)={(1-stored)*vdd} v(xcol.xc3.qb)={stored*vdd}
-.ic v(xcol.xc4.q)={(1-stored)*vdd} v(xcol.xc4.qb)={stored*vdd}
-.ic v(xcol.xc6.q)={(1-stored)*vdd} v(xcol.xc6.qb)={stored*vdd}
-.ic v(xcol.xc7.q)={(1-stored)*vdd} v(xcol.xc7.qb)={stored*vdd}
-.ic v(xcol.xc8.q)={(1-stored)*vdd} v(xcol.xc8.qb)={stored*vdd}
-.ic v(xcol.xc9.q)={(1-stored)*vdd} v(xcol.xc9.qb)={stored*vdd}
-.ic v(xcol.xc10.q)={(1-stored)*vdd} v(xcol.xc10.qb)={stored*vdd}
-.ic v(xcol.xc11.q)={(1-stored)*vdd} v(xcol.xc11.qb)={stored*vdd}
-.ic v(xcol.xc12.q)={(1-stored)*vdd} v(xcol.xc12.qb)={stored*vdd}
-.ic v(xcol.xc13.q)={(1-stored)*vdd} v(xcol.xc13.qb)={stored*vdd}
-.ic v(xcol.xc14.q)={(1-stored)*vdd} v(xcol.xc14.qb)={stored*vdd}
-.ic v(xcol.xc15.q)={(1-stored)*vdd} v(xcol.xc15.qb)={stored*vdd}
-.ic v(xcol.xsa.latch)={(1-stored)*vdd} v(xcol.xsa.latch_n)={stored*vdd}
+* Each node is held through 1 uohm in the operating point and let go at the first time step, as .ic
+* would hold it. The levels follow VSTORED, which sense.py alters between the two reads, because a .ic
+* value is fixed when the deck is parsed and alterparam needs a reset that parses the whole deck again.
+VSTORED STORED 0 {stored}
+BDATA DATA 0 V=v(stored)*v(vdd)
+BDATA_N DATA_N 0 V=(1-v(stored))*v(vdd)
+XH5Q xcol.xc5.q DATA hold
+XH5QB xcol.xc5.qb DATA_N hold
+XH0Q xcol.xc0.q DATA_N hold
+XH0QB xcol.xc0.qb DATA hold
+XH1Q xcol.xc1.q DATA_N hold
+XH1QB xcol.xc1.qb DATA hold
+XH2Q xcol.xc2.q DATA_N hold
+XH2QB xcol.xc2.qb DATA hold
+XH3Q xcol.xc3.q DATA_N hold
+XH3QB xcol.xc3.qb DATA hold
+XH4Q xcol.xc4.q DATA_N hold
+XH4QB xcol.xc4.qb DATA hold
+XH6Q xcol.xc6.q DATA_N hold
+XH6QB xcol.xc6.qb DATA hold
+XH7Q xcol.xc7.q DATA_N hold
+XH7QB xcol.xc7.qb DATA hold
+XH8Q xcol.xc8.q DATA_N hold
+XH8QB xcol.xc8.qb DATA hold
+XH9Q xcol.xc9.q DATA_N hold
+XH9QB xcol.xc9.qb DATA hold
+XH10Q xcol.xc10.q DATA_N hold
+XH10QB xcol.xc10.qb DATA hold
+XH11Q xcol.xc11.q DATA_N hold
+XH11QB xcol.xc11.qb DATA hold
+XH12Q xcol.xc12.q DATA_N hold
+XH12QB xcol.xc12.qb DATA hold
+XH13Q xcol.xc13.q DATA_N hold
+XH13QB xcol.xc13.qb DATA hold
+XH14Q xcol.xc14.q DATA_N hold
+XH14QB xcol.xc14.qb DATA hold
+XH15Q xcol.xc15.q DATA_N hold
+XH15QB xcol.xc15.qb DATA hold
+XHLATCH xcol.xsa.latch DATA_N hold
+XHLATCH_N xcol.xsa.latch_n DATA hold
+
+.subckt hold NODE LEVEL
+BHOLD NODE 0 I=1e6*(1-u(time))*(v(NODE)-v(LEVEL))
+.ends
 
 .save v(vdd) v(clk) v(sae) v(xcol.bl) v(xcol.blb) v(q) v(xcol.xsa.set_n) v(xcol.xsa.reset_n)
++ v(xcol.xc5.qb) v(xcol.xc0.q) v(xcol.xc1.q) v(xcol.xc2.q) v(xcol.xc3.q) v(xcol.xc4.q) v(xcol.xc5.q) v(xcol.xc6.q) v(xcol.xc7.q)
++ v(xcol.xc8.q) v(xcol.xc9.q) v(xcol.xc10.q) v(xcol.xc11.q) v(xcol.xc12.q) v(xcol.xc13.q) v(xcol.xc14.q) v(xcol.xc15.q)
 .end

@@ -46,6 +46,14 @@ def read_wave(line_drop, cell_drop, q_start, q_end, enable_at=1.0 * NS):
     }
 
 
+def cells(time, stored):
+    """Cell nodes of a read, row 5 at the stored data and the other rows at its complement."""
+    level = VDD if stored else 0.0
+    wave = {f"v(xcol.xc{row}.q)": np.full_like(time, level if row == 5 else VDD - level) for row in range(16)}
+    wave["v(xcol.xc5.qb)"] = np.full_like(time, VDD - level)
+    return wave
+
+
 def search_wave(set_end, reset_end, q_end):
     time = np.arange(0, 2001) * 1e-12
     return {
@@ -188,6 +196,42 @@ def test_simulated_read_excerpt():
     read = sense.measure_read(wave, 1.08, stored=True)
     assert read["split"] == pytest.approx(0.03837, abs=1e-5)
     assert read["common_mode"] == pytest.approx(0.7626, abs=1e-4)
+
+
+# STORED DATA
+
+@pytest.mark.parametrize("stored", [True, False])
+def test_stored_data_of_each_read(stored):
+    time = np.arange(0, 11) * 1e-10
+    sense.check_stored(cells(time, stored), VDD, stored)
+
+
+@pytest.mark.parametrize("stored", [True, False])
+def test_stored_data_of_the_other_read_fails(stored):
+    time = np.arange(0, 11) * 1e-10
+    with pytest.raises(sense.BenchError, match=r"v\(xcol.xc5.qb\) started at"):
+        sense.check_stored(cells(time, not stored), VDD, stored)
+
+
+@pytest.mark.parametrize("name, offset, fails", [("v(xcol.xc12.q)", 0.005, False), ("v(xcol.xc12.q)", 0.02, True),
+                                                ("v(xcol.xc5.q)", -0.005, False), ("v(xcol.xc5.q)", -0.02, True)])
+def test_stored_data_of_one_node(name, offset, fails):
+    wave = cells(np.arange(0, 11) * 1e-10, stored=True)
+    wave[name] = wave[name] + offset
+    if fails:
+        with pytest.raises(sense.BenchError, match=re.escape(name) + " started at"):
+            sense.check_stored(wave, VDD, stored=True)
+    else:
+        sense.check_stored(wave, VDD, stored=True)
+
+
+def test_stored_data_is_judged_at_the_start():
+    wave = cells(np.arange(0, 11) * 1e-10, stored=False)
+    wave["v(xcol.xc5.q)"][1:] = VDD
+    sense.check_stored(wave, VDD, stored=False)
+    wave["v(xcol.xc5.q)"][0] = VDD
+    with pytest.raises(sense.BenchError, match="read of a zero"):
+        sense.check_stored(wave, VDD, stored=False)
 
 
 # SEARCH DECISIONS
@@ -385,10 +429,12 @@ class FakeSpice:
     """Serves the reads of read_wave from the read deck. The search deck is a comparator with a threshold
     per stored value, 50 mV higher unless it holds the read's mismatch draw, which reset undoes."""
 
-    def __init__(self, thresholds, wrong_read=False, redraw=False, deaf=False):
+    def __init__(self, thresholds, wrong_read=False, redraw=False, deaf=False, stale=False, zero_file=None):
         self.thresholds, self.wrong_read = thresholds, wrong_read
-        self.redraw, self.deaf = redraw, deaf  # read draw changes on reset; search ignores alter
+        self.redraw, self.deaf = redraw, deaf  # read draw changes between reads; search ignores alter
+        self.stale, self.zero_file = stale, zero_file  # read deck ignores VSTORED; read of a zero from a file
         self.decks, self.sources, self.common_modes, self.enables, self.untils = [], {}, [], [], []
+        self.commands = []
 
     def open(self, deck):
         self.decks.append(Path(deck).name)
@@ -400,14 +446,17 @@ class FakeSpice:
     def run(self, *commands):
         output = []
         for command in commands:
-            if command == "alterparam stored=0":
+            self.commands.append((self.decks[-1], command))
+            if command == "alter vstored dc = 0" and not self.searching:
+                self.stored = self.stale
+                if self.redraw:
+                    self.drawn = {name: 3 * value for name, value in self.drawn.items()}
+            elif command == "alterparam stored=0":
                 self.stored = False
             elif command == "reset":
                 stored = self.stored
                 self.open(self.decks.pop())
                 self.stored = stored
-                if self.redraw and not self.searching:
-                    self.drawn = {name: 3 * value for name, value in self.drawn.items()}
             elif command.startswith("print "):
                 output += [f"{name} = {self.drawn[name]:.10e}" for name in command.split()[1:]]
             elif match := re.fullmatch(r"alter (@n\S+) = (\S+)", command):
@@ -422,9 +471,14 @@ class FakeSpice:
     def transient(self, step, stop, name, vectors=sense.VECTORS, until=None):
         self.untils.append(until)
         if not self.searching:
+            assert vectors == (*sense.VECTORS, *sense.CELL_VECTORS)
             if self.stored:
-                return read_wave(0.2, 0.6, 0.0, 0.0 if self.wrong_read else VDD)
-            return read_wave(0.6, 0.0, VDD, 0.0)
+                wave = read_wave(0.2, 0.6, 0.0, 0.0 if self.wrong_read == "one" else VDD)
+            elif self.zero_file:
+                return sense.read_wrdata(self.zero_file, names=vectors)
+            else:
+                wave = read_wave(0.6, 0.0, VDD, VDD if self.wrong_read == "zero" else 0.0)
+            return {**wave, **cells(wave["time"], self.stored)}
         self.common_modes.append((self.sources["vfbl"] + self.sources["vfblb"]) / 2)
         threshold = self.thresholds[self.stored] + (0 if self.drawn == READ_DRAW else 0.05)
         one = self.sources["vfbl"] - self.sources["vfblb"] > threshold
@@ -462,8 +516,14 @@ def test_bench_figures(tmp_path, monkeypatch, threshold_one, threshold_zero):
     assert all("2e-10 0 3e-10 1.2 " in enable for enable in spice.enables)
     assert spice.decks == ["sense.sp", "sense_search.sp"]
 
-    # reads end once Q has passed 90 % of its swing the right way, searches run to the end
-    assert spice.untils == ["v(q) > 1.08", "v(q) < 0.12"] + [None] * 2 * steps
+    # reads end once Q has passed 90 % of its swing the right way after the clock, searches run to the end
+    reads = ["v(clk) > 0.6 when v(q) > 1.08", "v(clk) > 0.6 when v(q) < 0.12"]
+    assert spice.untils == reads + [None] * 2 * steps
+
+    # both reads come from one parse of the read deck
+    read_commands = [command for deck, command in spice.commands if deck == "sense.sp"]
+    assert read_commands.count("alter vstored dc = 0") == 1
+    assert not any(command.startswith(("reset", "alterparam")) for command in read_commands)
 
 
 @pytest.mark.parametrize("change, message", [({"redraw": True}, "changed between the reads"),
@@ -487,13 +547,57 @@ def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
     assert values["split_one_mv"] == pytest.approx(100.0, abs=0.01)
 
 
-def test_bench_fails_on_a_wrong_read(tmp_path, monkeypatch, capsys):
-    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, wrong_read=True))
+@pytest.mark.parametrize("polarity, message", [("one", "Q ended .* in the read of a one"),
+                                              ("zero", "Q ended .* in the read of a zero")])
+def test_bench_fails_on_a_wrong_read(tmp_path, monkeypatch, capsys, polarity, message):
+    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, wrong_read=polarity))
     monkeypatch.setattr(sense, "settings", lambda environment: (tmp_path, "header", "netlist", VDD))
     assert sense.main() == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "read of a one" in captured.err
+    assert re.search(message, captured.err)
+
+
+def test_bench_fails_when_the_second_read_keeps_the_first_data(tmp_path, monkeypatch):
+    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, stale=True))
+    message = r"v\(xcol.xc5.qb\) started at 0.000 V, not 1.200 V, in the read of a zero"
+    with pytest.raises(sense.BenchError, match=message):
+        sense.simulate(tmp_path, "header", "netlist", VDD)
+
+
+def write_zero_read(path, change=lambda lines: lines):
+    wave = read_wave(0.6, 0.0, VDD, 0.0)
+    wave.update(cells(wave["time"], stored=False))
+    names = ["time", *sense.VECTORS, *sense.CELL_VECTORS]
+    lines = [" ".join(names)] + [" ".join(f"{wave[name][index]:.8e}" for name in names)
+                                 for index in range(len(wave["time"]))]
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def test_bench_reads_a_zero_from_wrdata(tmp_path, monkeypatch):
+    spice = FakeSpice({True: 0.007, False: -0.004}, zero_file=write_zero_read(tmp_path / "zero.txt"))
+    fake_bench(monkeypatch, spice)
+    figures = dict(sense.simulate(tmp_path, "header", "netlist", VDD))
+    assert figures["split_zero_mv"] == pytest.approx(0.150, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:2], "no waveform"),
+    (lambda lines: [lines[0].replace("v(xcol.xc12.q)", "v(xcol.xc12.x)")] + lines[1:], r"lacks v\(xcol.xc12.q\)"),
+    (lambda lines: lines[:900] + [lines[900].replace("e+00", "x+00", 1)] + lines[901:], "line 901"),
+])
+def test_bench_fails_on_a_garbled_second_read(tmp_path, monkeypatch, change, message):
+    spice = FakeSpice({True: 0.007, False: -0.004}, zero_file=write_zero_read(tmp_path / "zero.txt", change))
+    fake_bench(monkeypatch, spice)
+    with pytest.raises(sense.BenchError, match=message):
+        sense.simulate(tmp_path, "header", "netlist", VDD)
+
+
+def test_bench_fails_on_a_missing_second_read(tmp_path, monkeypatch):
+    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, zero_file=tmp_path / "absent.txt"))
+    with pytest.raises(sense.BenchError, match="cannot read"):
+        sense.simulate(tmp_path, "header", "netlist", VDD)
 
 
 def test_bench_fails_on_a_dead_amplifier(tmp_path, monkeypatch, capsys):
@@ -548,6 +652,67 @@ def test_session_runs_and_reports_failures(tmp_path):
             spice.run("quit")
         with pytest.raises(sense.BenchError, match="stopped"):
             spice.run("tran 10p 2n")
+    finally:
+        spice.close()
+
+
+# READ DECK
+
+def hold_lines(deck):
+    """Held node to the net of its level, from the XH lines of a read deck."""
+    return {fields[1]: fields[2] for fields in map(str.split, deck.splitlines())
+            if fields and fields[0].startswith("XH") and fields[-1] == "hold"}
+
+
+@pytest.mark.parametrize("netlist, cell, latch", [("sense_column.spice", "xcol.xc{}_{}", "xcol.xsa_{}"),
+                                                   ("kit_two_cells.spice", "xcol.xc{}.{}", "xcol.xsa.{}")])
+def test_read_deck_holds_both_polarities(tmp_path, netlist, cell, latch):
+    path, probe = sense.write_deck(tmp_path, "/kit/header.spice", CASES / netlist)
+    deck = path.read_text()
+    lines = deck.splitlines()
+    assert not any(line.lower().startswith((".ic", "alterparam")) for line in lines)
+
+    # one source sets the polarity, two nets carry the data and its complement
+    assert "VSTORED STORED 0 {stored}" in lines
+    assert ".param stored=1" in lines
+    assert "BDATA DATA 0 V=v(stored)*v(vdd)" in lines
+    assert "BDATA_N DATA_N 0 V=(1-v(stored))*v(vdd)" in lines
+    assert "BHOLD NODE 0 I=1e6*(1-u(time))*(v(NODE)-v(LEVEL))" in lines
+
+    expected = {cell.format(5, "q"): "DATA", cell.format(5, "qb"): "DATA_N",
+                latch.format("latch"): "DATA_N", latch.format("latch_n"): "DATA"}
+    for row in set(range(16)) - {5}:
+        expected.update({cell.format(row, "q"): "DATA_N", cell.format(row, "qb"): "DATA"})
+    assert hold_lines(deck) == expected
+
+    # every stored node checked at the start of a read is saved
+    saved = " ".join(line for line in lines if line.startswith((".save", "+ v(")))
+    for vector in (*sense.VECTORS, *sense.CELL_VECTORS):
+        assert probe(vector) in saved.split()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_hold_sets_each_polarity_and_lets_go(tmp_path):
+    # the deck's own hold, on two 1 pF nodes pulled to 0.6 V through 1 kohm
+    template = sense.TEMPLATE.read_text().splitlines()
+    start = template.index(".subckt hold NODE LEVEL")
+    hold = [line for line in template if line.startswith(("VSTORED", "BDATA"))] + template[start:start + 3]
+    (tmp_path / "hold.sp").write_text("\n".join([
+        "hold", ".param stored=1 vdd=1.2", "VVDD VDD 0 {vdd}", "VMID MID 0 0.6", *hold,
+        "XHA A DATA hold", "CA A 0 1p", "RA A MID 1k", "XHB B DATA_N hold", "CB B 0 1p", "RB B MID 1k",
+        ".end"]) + "\n")
+    spice = sense.Ngspice(tmp_path / "hold.sp", tmp_path, tmp_path / "ngspice.log")
+    try:
+        spice.run("set wr_singlescale", "set wr_vecnames", "set numdgt=8")
+        for setting, stored in ((1, 1.2), (0, 0.0), (1, 1.2)):
+            spice.run(f"alter vstored dc = {setting}")
+            wave = spice.transient(5e-12, 1e-9, "hold.txt", vectors=("v(a)", "v(b)"))
+            assert wave["v(a)"][0] == pytest.approx(stored, abs=1e-3)
+            assert wave["v(b)"][0] == pytest.approx(1.2 - stored, abs=1e-3)
+            # let go at the first step, so each node relaxes to 0.6 V with 1 ns
+            decayed = 0.6 + (stored - 0.6) / np.e
+            assert np.interp(1e-9, wave["time"], wave["v(a)"]) == pytest.approx(decayed, abs=2e-3)
+            assert np.interp(1e-9, wave["time"], wave["v(b)"]) == pytest.approx(1.2 - decayed, abs=2e-3)
     finally:
         spice.close()
 
