@@ -68,9 +68,9 @@ CROWEN ROWEN 0 15f
 * STORED DATA
 * Row 5 holds the data under test and every other row its complement, which leaks against the read.
 * The output latch starts at the wrong value, so a correct Q proves that the sense amplifier set it.
-* Each node is held through 1 uohm in the operating point and let go at the first time step, as .ic
-* would hold it. The levels follow VSTORED, which sense.py alters between the two reads, because a .ic
-* value is fixed when the deck is parsed and alterparam needs a reset that parses the whole deck again.
+* Each node is held in the operating point and let go at the first time step, as .ic would hold it.
+* The levels follow VSTORED, which sense.py alters between the two reads, because a .ic value is fixed
+* when the deck is parsed and alterparam needs a reset that parses the whole deck again.
 VSTORED STORED 0 {stored}
 BDATA DATA 0 V=v(stored)*v(vdd)
 BDATA_N DATA_N 0 V=(1-v(stored))*v(vdd)
@@ -109,8 +109,10 @@ XH15QB xcol.xc15.qb DATA hold
 XHLATCH xcol.xsa.latch DATA_N hold
 XHLATCH_N xcol.xsa.latch_n DATA hold
 
+* The hold is the 1e10 S that ngspice puts behind a .ic, which reaches the operating point in nearly the
+* same iterations. With 1e6 S the operating point of one ss_cold sample failed for a stored zero.
 .subckt hold NODE LEVEL
-BHOLD NODE 0 I=1e6*(1-u(time))*(v(NODE)-v(LEVEL))
+BHOLD NODE 0 I=1e10*(1-u(time))*(v(NODE)-v(LEVEL))
 .ends
 
 .save v(vdd) v(clk) v(sae) v(xcol.bl) v(xcol.blb) v(q) v(xcol.xsa.set_n) v(xcol.xsa.reset_n)

@@ -677,7 +677,7 @@ def test_read_deck_holds_both_polarities(tmp_path, netlist, cell, latch):
     assert ".param stored=1" in lines
     assert "BDATA DATA 0 V=v(stored)*v(vdd)" in lines
     assert "BDATA_N DATA_N 0 V=(1-v(stored))*v(vdd)" in lines
-    assert "BHOLD NODE 0 I=1e6*(1-u(time))*(v(NODE)-v(LEVEL))" in lines
+    assert "BHOLD NODE 0 I=1e10*(1-u(time))*(v(NODE)-v(LEVEL))" in lines
 
     expected = {cell.format(5, "q"): "DATA", cell.format(5, "qb"): "DATA_N",
                 latch.format("latch"): "DATA_N", latch.format("latch_n"): "DATA"}
