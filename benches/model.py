@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))  # after the model package, which shares the name of this file
 from model import column as column_model  # noqa: E402
 from model import devices, energy  # noqa: E402
-from sense import BenchError, settings  # noqa: E402
+from sense import BenchError, read_subcircuits, settings, spice_number  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "model_column.sp"
 WAKE = ROOT / "benches" / "model_wake.sp"
@@ -27,6 +27,7 @@ CLOCK_PERIOD = 20e-9  # s
 # square of the supply at other corners.
 ACTIVE_POWER_TT = 197.4e-6  # W
 DATA = (0,) * column_model.ROWS  # the standby bench's data, all zeros
+SWITCH_GATES = (("SLP", "svl_upper"), ("SLP_N", "svl_lower"))  # switch driver outputs and the cells they drive
 TIMEOUT = 600  # s for one ngspice run
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
 FAILURE = re.compile(r"\berror\b|abort|too small|undefined|cannot|could not|unknown|fatal|not found", re.I)
@@ -147,6 +148,41 @@ def transistors(folder, header, netlist, vdd):
     return results
 
 
+# SWITCH GATE LOAD
+
+def switch_gates(copies, upper_rail, cells=None):
+    """Kit devices standing for the main switch gates of `copies` columns on SLP and SLP_N.
+
+    Each has its source, drain and bulk on the rail against which its gate forms a channel: upper_rail
+    for the PMOS of svl_upper, 0 for the NMOS of svl_lower.
+    """
+    if cells is None:
+        cells = {}
+        for _, cell in SWITCH_GATES:
+            cells.update(read_subcircuits((ROOT / "cells" / f"{cell}.spice").read_text()))
+    lines = []
+    for net, cell in SWITCH_GATES:
+        if cell not in cells:
+            raise BenchError(f"no subcircuit {cell}")
+        found = 0
+        for name, nodes, model, parameters in cells[cell]["devices"]:
+            if not model.endswith(("_nmos", "_pmos")) or len(nodes) != 4 or nodes[1] != net:
+                continue
+            try:
+                width = spice_number(parameters["w"])
+                length = parameters["l"]
+            except KeyError:
+                raise BenchError(f"{cell} {name} lacks w or l") from None
+            fingers = round(spice_number(parameters.get("ng", "1")))
+            rail = upper_rail if model.endswith("_pmos") else "0"
+            lines.append(f"XG{net}_{name} {rail} {net} {rail} {rail} {model} "
+                         f"w={copies * width * 1e6:.6g}u l={length} ng={copies * fingers}")
+            found += 1
+        if not found:
+            raise BenchError(f"no gate of {cell} sits on {net}")
+    return "\n".join(lines)
+
+
 # WAKE ENERGY
 
 def fill(template, **tokens):
@@ -161,8 +197,12 @@ def wake(folder, header, netlist, vdd, vddc, vssc):
     work = folder / "wake"
     work.mkdir(parents=True, exist_ok=True)
     log = ngspice(work, "wake", fill(WAKE, header=header, netlist=netlist, stdcell=STDCELL, vdd=f"{vdd:g}",
-                                     vddc=f"{vddc:.5f}", vssc=f"{vssc:.5f}"))
-    found = figures_of(log, ("vdda_charge", "driver_charge", "vdd_charge", "vddc_end", "vssc_end", "vdda_tail"))
+                                     vddc=f"{vddc:.5f}", vssc=f"{vssc:.5f}",
+                                     gates=switch_gates(COLUMNS - 1, "VOTHER")))
+    found = figures_of(log, ("vdda_charge", "driver_charge", "vdd_charge", "vddc_end", "vssc_end", "vdda_tail",
+                             "latch_start"))
+    if found["latch_start"] < 0.9 * vdd:
+        raise BenchError(f"wake: the sense latch starts {found['latch_start']:.3f} V apart, not at its rails")
     if found["vddc_end"] < vdd - 0.01 or found["vssc_end"] > 0.01:
         raise BenchError(f"wake: rails at {found['vddc_end']:.3f} and {found['vssc_end']:.3f} V after 40 ns")
     # the charge is that delivered by each source, a negative current in ngspice's sense
@@ -170,13 +210,14 @@ def wake(folder, header, netlist, vdd, vddc, vssc):
     return charge * vdd
 
 
-def sequencer(folder, header, vdd):
+def sequencer(folder, header, netlist, vdd):
     """Energy (J) of the control logic over the two cycles of sleep entry and the two of wake."""
     if not LOGIC.is_file():
         raise BenchError(f"{LOGIC} is missing (make logic)")
     work = folder / "sequencer"
     work.mkdir(parents=True, exist_ok=True)
-    log = ngspice(work, "sequencer", fill(SEQUENCER, header=header, stdcell=STDCELL, logic=LOGIC, vdd=f"{vdd:g}"))
+    log = ngspice(work, "sequencer", fill(SEQUENCER, header=header, netlist=netlist, stdcell=STDCELL, logic=LOGIC,
+                                          vdd=f"{vdd:g}", gates=switch_gates(COLUMNS, "VB")))
     found = figures_of(log, ("entry_charge", "wake_charge", "slp_entry", "slp_wake", "ready_wake"))
     if found["slp_entry"] < 0.9 * vdd or found["slp_wake"] > 0.1 * vdd or found["ready_wake"] < 0.9 * vdd:
         raise BenchError("sequencer: SLP and READY did not follow the sleep request")
@@ -202,7 +243,7 @@ def simulate(folder, header, netlist, vdd):
     model_awake = model.awake_per_bit()
 
     column_energy = wake(folder, header, netlist, vdd, vddc, vssc)
-    logic_energy = sequencer(folder, header, vdd)
+    logic_energy = sequencer(folder, header, netlist, vdd)
     access_energy = ACTIVE_POWER_TT * CLOCK_PERIOD * (vdd / 1.2) ** 2
     energies = energy.wake_energy(column_energy, COLUMNS, logic_energy, access_energy)
     # the first access is spent whether the macro slept or not

@@ -252,3 +252,32 @@ def test_model_sweep_reads_every_figure():
         model_sweep.read_figures(text.replace("break_even_us", "break_even"))
     with pytest.raises(model_sweep.SweepError):
         model_sweep.read_figures(text + "vddc = 1\n")
+
+
+# SWITCH GATE LOAD
+
+def test_switch_gates_scale_the_main_devices():
+    lines = bench.switch_gates(15, "VOTHER").splitlines()
+    assert lines == ["XGSLP_XMAIN VOTHER SLP VOTHER VOTHER sg13_lv_pmos w=30u l=0.4u ng=15",
+                     "XGSLP_N_XMAIN 0 SLP_N 0 0 sg13_lv_nmos w=22.5u l=0.13u ng=15"]
+
+
+def test_switch_gates_without_a_main_device_fail():
+    upper = {"ports": ["VDDA", "VDDC", "SLP", "VSS"],
+             "devices": [("XWEAK", ["VDDA", "VDDA", "VDDC", "VSS"], "sg13_lv_nmos", {"w": "0.15u", "l": "0.13u"})]}
+    lower = {"ports": ["VSSC", "VSS", "SLP_N", "VDDA"],
+             "devices": [("XMAIN", ["VSSC", "SLP_N", "VSS", "VSS"], "sg13_lv_nmos", {"w": "1.5u", "l": "0.13u"})]}
+    with pytest.raises(bench.BenchError, match="svl_upper"):
+        bench.switch_gates(15, "VOTHER", {"svl_upper": upper, "svl_lower": lower})
+    with pytest.raises(bench.BenchError, match="svl_upper"):
+        bench.switch_gates(15, "VOTHER", {"svl_lower": lower})
+
+
+def test_model_decks_leave_no_token():
+    for template in (bench.WAKE, bench.SEQUENCER):
+        deck = bench.fill(template, header="h", netlist="n", stdcell="s", logic="l", vdd="1.2", vddc="1",
+                          vssc="0.2", gates=bench.switch_gates(15, "VOTHER"))
+        assert "@" not in deck
+        assert "switch_driver" in deck
+        buffers = [line.split() for line in deck.splitlines() if "sg13g2_buf" in line]
+        assert not [fields for fields in buffers if {"SLP", "SLP_N", "SLPR", "SLP_NR"} & set(fields)]
