@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/logic.mk
 
-.PHONY: all generated sim test pytest signoff study write-margin periphery-standby dr8 crossings hold-sweep model-sweep accuracy datasheet
+.PHONY: all generated sim test pytest signoff study write-margin periphery-standby dr8 crossings hold-sweep model-sweep accuracy datasheet switch-driver
 all: logic generated
 
 # GENERATED NETLISTS AND DECKS
@@ -73,6 +73,13 @@ dr8: all layout
 crossings: all layout
 	mkdir -p runs
 	tools/crossings.sh | tee runs/crossings.txt
+
+# SWITCH GATE DRIVER ALONE, ITS STANDBY CURRENT AND EDGES AT EVERY CORNER
+# The driver's deck holds no generated netlist, so the target needs no other.
+switch-driver:
+	mkdir -p runs
+	$(PYTHON) tools/switch_driver.py --jobs 2 > runs/switch_driver.txt.partial
+	mv runs/switch_driver.txt.partial runs/switch_driver.txt
 
 # HOLD SNM AGAINST CELL VOLTAGE, FOR THE HOLD FAILURE MODEL
 # A cell that loses its data at a low voltage fails its run, so the status of signoff sim is not
