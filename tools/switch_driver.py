@@ -98,7 +98,7 @@ def collect(folder):
 # TABLES
 
 def number(value):
-    return f"{value:.3g}" if value < 1 else f"{value:.2f}"
+    return f"{value:#.3g}" if value < 1 else f"{value:.2f}"
 
 
 def record_table(runs):
