@@ -79,10 +79,11 @@ SLP_N at 16 mV at ff_hot with 4 uA through the SLP_N stage, and SLP at 0.74 V at
 come up together with VDDA or before it.
 
 A pair of kit buffers moved to VDDA would not do. Their input PMOS sees the VDD level, and the pair draws
-34.1 nA from VDDA at ff_hot (133 pA/bit) and 141 nA with VDD 10 % low (551 pA/bit). The figures below
-come from a run of the driver alone outside the make targets (schematic, nominal devices), its inputs from kit buffers on VDD, and its load of 16
-switches and 15 fF of wire on each output. Wake is timed from SLPR crossing half of VDD to SLP at 10 %
-and SLP_N at 90 % of VDDA.
+34.1 nA from VDDA at ff_hot (133 pA/bit) and 141 nA with VDD 10 % low (551 pA/bit). The driver's figures
+below come from ``make switch-driver`` (runs/switch_driver.txt, schematic, nominal devices), with its
+inputs from kit buffers on VDD and its load of 16 switches and 15 fF of wire on each output. The kit
+buffers' column comes from an earlier run of the same load outside the make targets. Wake is timed from
+SLPR crossing half of VDD to SLP at 10 % and SLP_N at 90 % of VDDA.
 
 .. list-table:: Switch gate drivers, kit buffers on VDDA against switch_driver
    :header-rows: 1
@@ -104,16 +105,16 @@ and SLP_N at 90 % of VDDA.
      - 2.28 nA
    * - wake at ss_cold, SLP falls
      - 0.33 ns
-     - 0.78 ns
+     - 0.80 ns
    * - wake at ss_cold, SLP_N rises
      - 0.31 ns
-     - 0.99 ns
+     - 0.86 ns
    * - sleep entry at ss_cold, SLP rises
      - 0.41 ns
-     - 3.08 ns
+     - 3.28 ns
 
 Sleep entry is bounded only by the cycle, so its devices are small. With VDD 10 % below VDDA at ss_cold
-the wake edges take 1.20 and 1.16 ns. Timed from the W0 clock edge, with the flip-flop's clock-to-Q, SLP
+the wake edges take 1.23 and 1.02 ns. Timed from the W0 clock edge, with the flip-flop's clock-to-Q, SLP
 reaches 10 % at 1.19 ns and SLP_N 90 % at 1.33 ns at ss_cold (1.78 and 1.64 ns with VDD 10 % low, review
 run of the driver with its real loads), against the 1 ns that the wake budget gives the switches. The
 first read is clocked 30 ns after W0, so the wake row loses no margin that it needs.
