@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/logic.mk
 
-.PHONY: all generated sim test pytest signoff study write-margin periphery-standby dr8 crossings hold-sweep model-sweep datasheet
+.PHONY: all generated sim test pytest signoff study write-margin periphery-standby power-blocks dr8 crossings hold-sweep model-sweep datasheet
 all: logic generated
 
 # GENERATED NETLISTS AND DECKS
@@ -49,6 +49,11 @@ write-margin: all
 periphery-standby: all
 	mkdir -p runs
 	$(PYTHON) tools/periphery_standby.py --corners tt ff_hot > runs/periphery_standby.csv
+
+# ACTIVE POWER BLOCK BY BLOCK
+power-blocks: all layout
+	mkdir -p runs
+	$(PYTHON) tools/power_blocks.py --corner tt --out runs/power_blocks.csv
 
 # LAYOUT OF THE COLUMN
 COLUMN_GDS := build/layout/column.gds
