@@ -213,8 +213,9 @@ METERS = [
     Meter("wordline_drivers", "all", "xdut.vdd_wordlines", "vdd"),
     Meter("columns", "VDD part", "xdut.vdd_columns", "vdd"),
 ]
-# Everything on VDDA is taken at the bench's own VDDA source. A 1 ohm resistor in series with it lowered
-# the VDDA power by 1.5 % at tt (54.54 against 55.34 uW), where the VDD resistors moved theirs by 0.03 %.
+# Everything on VDDA is read at the bench's own VDDA source. Its power is 1.4 % below the unsplit deck's
+# at tt (54.56 against 55.34 uW) with or without a 1 ohm resistor of its own (54.54 uW), so the shift comes
+# with the split of VDD, while the VDD total moves by 0.03 %.
 VDDA = ("VDDA", "array, precharge, switches and driver")
 SUPPLIES = ("power_uw", "vdd_uw", "vdda_uw")
 
