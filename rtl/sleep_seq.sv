@@ -8,12 +8,27 @@ module sleep_seq (
     output logic READY
 );
 
-    logic entering;  // READY low, switches still on
+    logic entering;    // READY low, switches still on
+    logic clock_n;
+    logic moving;      // the next falling edge can change the state
+    logic step_clock;  // falling edges of CLK at which the state can change
+
+    // CLOCK GATE
+    // Awake with SLEEP low, every falling edge would load the same state, so the gate passes only the
+    // others. The enable is latched while CLK is high.
+    assign clock_n = !CLK;
+    assign moving  = SLEEP || !READY || entering || SLP;
+
+    sg13g2_lgcp_1 step_gate (
+        .GCLK (step_clock),
+        .CLK  (clock_n),
+        .GATE (moving)
+    );
 
     // SEQUENCE
     // Reset lands in the wake count, so READY rises at the first falling edge after release.
     // A sleep request during the wake count waits until READY is high and is then taken as from awake.
-    always_ff @(negedge CLK or negedge RST_N) begin
+    always_ff @(posedge step_clock or negedge RST_N) begin
         if (!RST_N) begin
             READY    <= 1'b0;
             entering <= 1'b0;

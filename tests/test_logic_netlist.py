@@ -106,7 +106,7 @@ def test_netlist_ports_and_cells(netlist):
     instances = [line.split() for line in netlist.splitlines() if line.startswith("X")]
     cells = [fields[-1] for fields in instances]
     assert cells.count("sg13g2_dfrbpq_1") + cells.count("sg13g2_dfrbp_1") == 25
-    assert [cell for cell in cells if "lgcp" in cell] == ["sg13g2_lgcp_1"]
+    assert [cell for cell in cells if "lgcp" in cell] == ["sg13g2_lgcp_1"] * 2
     for fields in instances:
         assert len(fields) == len(kit[fields[-1]]) + 2
         assert fields[-3:-1] == ["VDD", "VSS"]
@@ -131,10 +131,9 @@ def pin_nets(netlist_text):
 
 def test_data_clock_gate(netlist):
     cells = pin_nets(netlist)
-    gates = [pins for cell, pins in cells if cell == "sg13g2_lgcp_1"]
+    gates = [pins for cell, pins in cells if cell == "sg13g2_lgcp_1" and pins["CLK"] == "CLK"]
     assert len(gates) == 1
     gate = gates[0]
-    assert gate["CLK"] == "CLK"
     assert gate["GATE"] not in PORTS and gate["GCLK"] not in PORTS
 
     # the gated clock reaches the data registers and no other pin
@@ -147,6 +146,24 @@ def test_data_clock_gate(netlist):
     for output in ["GO", "WE_Q"] + [f"A_Q{bit}" for bit in range(4)]:
         flops = [pins for cell, pins in cells if cell.startswith("sg13g2_df") and pins["Q"] == output]
         assert len(flops) == 1 and flops[0]["CLK"] == "CLK", output
+
+
+def test_sequencer_clock_gate(netlist):
+    cells = pin_nets(netlist)
+    gates = [pins for cell, pins in cells if cell == "sg13g2_lgcp_1" and pins["CLK"] != "CLK"]
+    assert len(gates) == 1
+    gate = gates[0]
+    assert gate["GATE"] not in PORTS and gate["GCLK"] not in PORTS
+
+    # the gate's clock is CLK inverted, so its output rises at the falling edges
+    inverters = [pins for cell, pins in cells if cell == "sg13g2_inv_1" and pins["Y"] == gate["CLK"]]
+    assert len(inverters) == 1 and inverters[0]["A"] == "CLK"
+
+    # it clocks the three sequencer registers, READY among them, and nothing else
+    loads = [(cell, pin, pins) for cell, pins in cells for pin, net in pins.items()
+             if net == gate["GCLK"] and pins is not gate]
+    assert len(loads) == 3 and all(cell.startswith("sg13g2_df") and pin == "CLK" for cell, pin, _ in loads), loads
+    assert "READY" in [pins["Q"] for _, _, pins in loads]
 
 
 def test_flop_toggles(netlist, tmp_path):

@@ -39,7 +39,7 @@ opt_clean -purge
 # CHECKS
 check -assert -noinit
 select -assert-none t:$*
-select -assert-count 1 t:sg13g2_lgcp_1
+select -assert-count 2 t:sg13g2_lgcp_1
 stat -liberty $liberty
 
 write_verilog -noattr -noexpr $output
