@@ -68,7 +68,10 @@ XPO3 ROWEN ROWENB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNO3 ROWEN ROWENB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * WORDLINE ENABLE, EIGHT SLOW STAGES AFTER THE WINDOW SO THE ROW AND WLB SETTLE FIRST
-* Six stages left WLB only 37 ps ahead of WL at sf_cold, which extracted wire on WLB can invert.
+* Six stages left WLB only 37 ps ahead of WL at sf_cold, which extracted wire on WLB can invert. The
+* chain delays the opening only: WLEI is a NOR of W5B and the window's complement, so it falls two fast
+* stages after the window closes. With the whole chain on the closing edge too, a read kept its row open 1 ns past SAE and ran
+* the bitlines down to 0.3 V, 20 uW of precharge at tt.
 XPW1 W1 ENG VDD VDD sg13_lv_pmos w=0.6u l=0.25u          $ long l for delay
 XNW1 W1 ENG VSS VSS sg13_lv_nmos w=0.3u l=0.25u
 XPW2 W2 W1 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
@@ -83,8 +86,12 @@ XPW5A W5A W5 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
 XNW5A W5A W5 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
 XPW5B W5B W5A VDD VDD sg13_lv_pmos w=0.6u l=0.25u
 XNW5B W5B W5A VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XPW6 WLEI W5B VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPWC ENGB ENG VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNWC ENGB ENG VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPW6 PW6 ENGB VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XPW6A WLEI W5B PW6 VDD sg13_lv_pmos w=2.4u l=0.13u        $ last to arrive, next to the output
 XNW6 WLEI W5B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XNW6A WLEI ENGB VSS VSS sg13_lv_nmos w=0.6u l=0.13u      $ closes the row as the window closes
 XPW7 WLEB WLEI VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNW7 WLEB WLEI VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPW8 WLE WLEB VDD VDD sg13_lv_pmos w=3u l=0.13u           $ 16 wordline drivers and the decoder wire
