@@ -30,16 +30,17 @@ XDUT CLK RST_N IDLE IDLE IDLE IDLE IDLE IDLE
 * falls at 40 ns (F0) and SLP rises at 60 ns (F1), where CLK stops low. The clock makes only the three
 * falling edges that the sequencer needs, and SLEEP moves with a rising edge, because every edge costs
 * about 50 time points of the whole macro. SLEEP is sampled on falling edges alone. No access is made,
-* so the cells keep their power-up data.
-VSCLK CLK_S 0 PWL(0 {vdd_logic} 20n {vdd_logic} 20.1n 0 30n 0 30.1n {vdd_logic} 40n {vdd_logic} 40.1n 0
-+ 50n 0 50.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
+* so the cells keep their power-up data. CLK starts low, so the data registers' clock gate is open in
+* the first operating point and its latch starts from a defined level.
+VSCLK CLK_S 0 PWL(0 0 10n 0 10.1n {vdd_logic} 20n {vdd_logic} 20.1n 0 30n 0 30.1n {vdd_logic} 40n {vdd_logic}
++ 40.1n 0 50n 0 50.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
 VSRST RST_N_S 0 PWL(0 0 12n 0 12.1n {vdd_logic})
 VSSLEEP SLEEP_S 0 PWL(0 0 30n 0 30.1n {vdd_logic})
 VSIDLE IDLE_S 0 0
-XHCLK CLK CLK_S VB 0 sg13g2_buf_8
-XHRST RST_N RST_N_S VB 0 sg13g2_buf_1
-XHSLEEP SLEEP SLEEP_S VB 0 sg13g2_buf_1
-XHIDLE IDLE IDLE_S VB 0 sg13g2_buf_2        $ CE, WE, A and D held low
+RHCLK CLK CLK_S 300                        $ source resistance of a kit buffer
+RHRST RST_N RST_N_S 2000
+RHSLEEP SLEEP SLEEP_S 2000
+RHIDLE IDLE IDLE_S 500                     $ CE, WE, A and D held low
 
 * OUTPUT LOADS
 XL0 QL0 Q0 VB 0 sg13g2_buf_1
