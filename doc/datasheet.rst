@@ -46,7 +46,7 @@ Pins
      - word address
    * - D[15:0]
      - input
-     - write data
+     - write data, sampled only at a rising edge that starts a write
    * - Q[15:0]
      - output
      - read data, held until the next read
@@ -76,12 +76,14 @@ Operation
 **Read.** CE high and WE low at a rising edge start a read of word A. The row's WLB falls first, so NI is
 off whenever the row is open, then WL rises and the cell discharges BLB against the reference stack on
 BL. A replica bitline of 26 fF fires the sense amplifier, the result is latched into Q, and the row
-closes by itself. WL falls first, then precharge starts, then WLB rises. Q is valid within 5 ns of the
+closes by itself a few fast gate delays after the read is done, which keeps the bitline swing and the
+precharge current small. WL falls first, then precharge starts, then WLB rises. Q is valid within 5 ns of the
 edge at every corner and stays until the next read.
 
-**Write.** CE and WE high at a rising edge write D into word A. WL and WWL stay high until shortly before
-the falling edge, with the write drivers pulling one bitline of each column to VSSC. WWL falls before
-precharge starts, so a written zero is not lifted.
+**Write.** CE and WE high at a rising edge write D into word A. The data registers are clocked only at
+such an edge, through a clock gate, so D is ignored in every other cycle. WL and WWL stay high until just
+after the falling edge, with the write drivers pulling one bitline of each column to VSSC. WWL falls
+before precharge starts, so a written zero is not lifted.
 
 **Sleep entry.** SLEEP sampled high at a falling edge (F0) drops READY, so no access is taken from the
 next rising edge on. At the next falling edge (F1) SLP rises and SLP_N falls. The main switches open and

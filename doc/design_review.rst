@@ -417,6 +417,97 @@ corners and three supply ratios. No serious fault was found.
        idle cycle after the last access.
      - own rows ``clock_delay_after_go`` and ``idle_wordline``, tests/test_deck_measurements.py.
 
+Review of the switch gates on VDDA and the CI on two cores
+-----------------------------------------------------------
+
+The landing that moved the switch gates to VDDA was read again with its run folders and short runs of
+the read and power decks at tt. G1 to G7 are its findings. The repairs changed the structure of
+sram_ctrl and sleep_seq (clock gates) and the timing order of access_timing (the row closes as the
+window closes), so both were read against the specification by reviewers who had no part in them. R1
+to R4 are their findings. Figures name their runs (extracted column, schematic periphery).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Active power with every bit flipping was 203.1 uW at tt against 200 uW, carried by the periphery
+       (sram_ctrl 42.7, access_timing 45.4 and the columns' VDD part 46.9 uW).
+     - serious
+     - The block study is a make target. The data registers and the sequencer are clocked only when
+       they can change, and a read's row closes as its window closes. The pattern reads ACTIVE_NOW uW.
+       The 190 uW target is missed after four recorded attempts (doc/failures.rst).
+     - ``active_power`` (pattern.active_uw), runs/power_blocks.csv, pending ``active_power_target``.
+   * - G2
+     - The two-core CI run took 128.7 minutes and 251.8 CPU minutes, and the read and power benches
+       reran the macro for figures that the pattern exercises.
+     - serious
+     - One whole-macro run a corner: the pattern measures every read figure and the power window. The
+       host drives through a source resistance, and the sense bench parses its read deck once. The
+       standby bench keeps reltol 1e-4, because 1e-3 stopped three of its runs (doc/failures.rst).
+     - runs/bench_times.rst, two-core run CI_COMMIT.
+   * - G3
+     - CI's setting (gear at reltol 1e-3) reads timing a few percent slow, and no record said how much.
+     - minor
+     - ``make accuracy`` runs the pattern's first cycles at both tolerances at tt and ss_cold. The
+       datasheet states each timing figure's error.
+     - runs/accuracy.csv.
+   * - G4
+     - The switch driver holds its standby state only while VDD is up.
+     - minor
+     - Waits for the always-on part of deep standby.
+     - pending ``switch_driver_power_up``.
+   * - G5
+     - The model's wake and sequencer decks drove the switches from kit buffers, and the driver's own
+       table came from a run outside the make targets.
+     - minor
+     - Both decks use cells/switch_driver.spice with the other 15 columns' gate load. ``make
+       switch-driver`` records the driver at every corner and supply ratio.
+     - ``model_agreement`` (model bench), runs/switch_driver.txt.
+   * - G6
+     - Folded into the pattern, the droop and lift would span the sleep, the read after an opposite
+       write and the idle cycle after a read would be lost, and the power would vanish with a wrong bit.
+     - serious
+     - Droop and lift are taken in the access cycles on either side of the sleep. A read of word 1 right
+       after a write of the opposite data on every column and an idle cycle end the pattern. The power is
+       printed whatever the bits.
+     - pattern figures at every corner, tests/test_macro_check.py, tests/test_deck_measurements.py.
+   * - G7
+     - Deep standby placed naively in the pattern would overwrite the sleep marks and time wake_ns from the
+       deep wake.
+     - serious
+     - The standby sleep keeps its own marks (stop, wake) and the read figures their own windows. Deep
+       standby itself is not built yet.
+     - pending ``deep_standby``.
+   * - R1
+     - The data registers' clock gate drives 16 flip-flops with no tree in the SPICE netlist, so GCLK
+       crosses half supply 218 ps (tt) to 314 ps (ss_cold) after CLK. D changing 42 ps after the CLK edge
+       wrote the wrong word at tt, so D now has a hold time at the pins.
+     - serious
+     - The datasheet states the hold time of D, measured by the d_hold bench at every corner.
+     - HOLD_COVER
+   * - R2
+     - The power records still quoted 203.1 uW from the power bench.
+     - minor
+     - README, datasheet, pending list and failure notes follow the pattern's figure.
+     - this landing's CI run.
+   * - R3
+     - The later D_Q could reach the write drivers after WEN opens them.
+     - checked
+     - None needed: D_Q leads WEN by 324 ps at ss_cold, 298 ps at sf_cold and 306 ps at fs_hot, and the
+       idle write-driver gate stays below 19 mV (review run of the pattern's first writes).
+     - ``pattern`` at every corner.
+   * - R4
+     - REVIEW2_PLACEHOLDER
+     - 
+     - 
+     - 
+
 Departures from the plan
 ------------------------
 

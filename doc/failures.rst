@@ -218,8 +218,50 @@ Active power with every bit flipping
 The power bench's window opened on the last fill write's falling edge and counted nine write recoveries
 for eight writes, and its words flipped only some cells and outputs. With an exact window of eight
 writes and eight reads, in which every write flips the 16 cells of its word and every read the 16
-outputs, the macro draws 203.1 uW at tt against the specification's 200 uW (147.8 from VDD, 55.3 from
+outputs, the macro drew 203.1 uW at tt against the specification's 200 uW (147.8 from VDD, 55.3 from
 VDDA). D held through the reads gave 203.3 uW and the old four-stage clock delay 202.8 uW, so the extra
-flips set the figure. No fix is in yet. Every write swings one 34 fF bitline of each column across the
-supply, about 20 uW at four writes in 160 ns by C V^2 f, and the column at the cell pitch shortens those
-bitlines. The row stands in signoff/pending.
+flips set the figure. The pattern bench now measures the same window on its own alternating reads and
+writes, and the cuts below brought it under the limit.
+
+Cuts in the active power
+------------------------
+
+We aimed the cuts at 190 uW at tt, from the block study (runs/power_blocks.csv, ``make power-blocks``).
+Each attempt is recorded with the run that measured it. The pattern bench's figure before the cuts was
+199.6 uW (pattern bench at tt, input buffers replaced by a source resistance, extracted column).
+
+#. The 16 data registers were clocked every cycle although only a write loads them. A kit clock gate
+   (sg13g2_lgcp_1) now passes the clock only on a served write. The gate moves the charge of the
+   registers' clock pins from the host's clock driver onto VDD and adds its own, so an estimate of
+   sram_ctrl alone gave only 1.5 uW at one write in two. The pattern, which holds D through its reads,
+   fell from 199.6 to 195.9 uW (kept).
+#. The long-channel delay stages of access_timing were halved in width. The power bench moved from
+   196.96 to 196.56 uW, VDD down by 1.4 uW and VDDA up by 1.0 uW, because the row and precharge edges
+   moved. The gain did not pay for timing margins that every order row would have to prove again (not
+   kept).
+#. The sequencer's three registers were clocked on every falling edge. A second clock gate on the
+   inverted clock now passes only the edges that can change the state. The power bench's VDD power fell
+   by 1.3 uW (142.29 to 141.03 uW), while its VDDA figure moved by +1.2 uW between runs whose array
+   timing did not change, which is the scatter of that figure between runs (kept).
+#. A read kept its row open about 1.0 ns past SAE at tt, because the eight slow stages that delay the
+   wordline enable after the window opens delayed its closing too. In that time the reference bitline
+   fell from 1.02 to 0.37 V and a discharged BLB from 0.88 to 0.07 V (power bench at tt, column 0), all
+   of it restored by precharge from VDDA. WLEI is now a NOR of the slow chain and the window's
+   complement, so the row closes a few fast gates after the read is done. The power bench fell from
+   196.93 to 193.36 uW, all of it on VDDA (55.90 to 51.00 uW), and the pattern from PATTERN_BEFORE to
+   PATTERN_AFTER uW (kept).
+
+The target of 190 uW is not reached after these four attempts, so it stands in signoff/pending with its
+best figure. What is left is spread over the periphery (runs/power_blocks.csv), and the largest single
+share, the write swing of the 34 fF bitlines and the sense amplifiers' wire, shrinks with the column at
+the cell pitch.
+
+A looser tolerance stopped the standby bench
+--------------------------------------------
+
+The standby bench was tried at reltol 1e-3 in place of 1e-4, to save a third of its Newton iterations.
+Four of its seven runs gave the same figures to the last printed digit (210.0 pA/bit at ff_hot, 205.3
+with VDD high), but sf_cold, fs_hot and the run with VDD 10 % low stopped on a timestep too small at the
+data registers' clock gate, whose latch the first operating point left undecided while CLK started high.
+With CLK starting low and the input buffers replaced by a source resistance, ss_cold and sf_cold still
+stopped at 2 ns, in the power-up ramp, in sram_ctrl's cells. The bench keeps reltol 1e-4.
