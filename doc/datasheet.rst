@@ -46,7 +46,8 @@ Pins
      - word address
    * - D[15:0]
      - input
-     - write data, sampled only at a rising edge that starts a write
+     - write data, sampled only at a rising edge that starts a write. D must be held 0.36 ns after
+       CLK rises (ss_cold, d_hold bench), because the data registers' clock comes through a clock gate.
    * - Q[15:0]
      - output
      - read data, held until the next read
@@ -245,8 +246,8 @@ Known limits
 
 - The standby stretch of 150 pA/bit is not met (210.0 pA/bit at ff_hot, of which 9.4 is the switch
   driver). Three recorded attempts are in doc/switch_study.rst.
-- Active power is 203.1 uW at tt against 200 uW with every cell and output flipping in an exact window
-  of eight writes and eight reads (doc/failures.rst).
+- Active power at tt is under the specification's 200 uW but 0.5 uW above the 190 uW aimed at before
+  the column at the cell pitch (doc/failures.rst).
 - The sense amplifier's latch halves carry unequal wire in the drawn column, which adds a systematic
   offset of +20 to +48 mV (doc/failures.rst). The margins above include it.
 - The column periphery is 11.4 um wide against a 3.5 um cell, so the columns would not abut at the cell

@@ -440,7 +440,7 @@ to R4 are their findings. Figures name their runs (extracted column, schematic p
        (sram_ctrl 42.7, access_timing 45.4 and the columns' VDD part 46.9 uW).
      - serious
      - The block study is a make target. The data registers and the sequencer are clocked only when
-       they can change, and a read's row closes as its window closes. The pattern reads ACTIVE_NOW uW.
+       they can change, and a read's row closes as its window closes. The pattern reads 190.5 uW at tt.
        The 190 uW target is missed after four recorded attempts (doc/failures.rst).
      - ``active_power`` (pattern.active_uw), runs/power_blocks.csv, pending ``active_power_target``.
    * - G2
@@ -490,7 +490,7 @@ to R4 are their findings. Figures name their runs (extracted column, schematic p
        wrote the wrong word at tt, so D now has a hold time at the pins.
      - serious
      - The datasheet states the hold time of D, measured by the d_hold bench at every corner.
-     - HOLD_COVER
+     - own row ``d_hold_time`` at every corner (d_hold bench, 0.355 ns at ss_cold against 0.5 ns).
    * - R2
      - The power records still quoted 203.1 uW from the power bench.
      - minor
@@ -503,10 +503,14 @@ to R4 are their findings. Figures name their runs (extracted column, schematic p
        idle write-driver gate stays below 19 mV (review run of the pattern's first writes).
      - ``pattern`` at every corner.
    * - R4
-     - REVIEW2_PLACEHOLDER
-     - 
-     - 
-     - 
+     - The NOR that closes the row loads the last slow stage and ENG, so the wordline opens later: access
+       rose by 79 ps at ss_cold (3.522 to 3.601 ns) and 49 ps at sf_cold (accuracy bench, review run).
+     - minor
+     - Kept. The access stays far inside 5 ns, and the same delay widens WLB's lead over WL from 0.26 to
+       0.33 ns at ss_cold. Q is valid at least 1.10 ns before precharge starts at ss_cold, every written
+       cell flips within 0.56 ns of WWL rising, and an ENG pulse shorter than the slow chain now opens
+       no row at all.
+     - ``read_access``, ``wlb_before_wordline``, ``write_release_order`` (pattern bench at every corner).
 
 Departures from the plan
 ------------------------

@@ -248,8 +248,8 @@ Each attempt is recorded with the run that measured it. The pattern bench's figu
    fell from 1.02 to 0.37 V and a discharged BLB from 0.88 to 0.07 V (power bench at tt, column 0), all
    of it restored by precharge from VDDA. WLEI is now a NOR of the slow chain and the window's
    complement, so the row closes a few fast gates after the read is done. The power bench fell from
-   196.93 to 193.36 uW, all of it on VDDA (55.90 to 51.00 uW), and the pattern from PATTERN_BEFORE to
-   PATTERN_AFTER uW (kept).
+   196.93 to 193.36 uW, all of it on VDDA (55.90 to 51.00 uW), and the pattern, with the sequencer's gate as well, from 195.9 to
+   190.5 uW (pattern bench at tt, run pattern_v3 before the CI run) (kept).
 
 The target of 190 uW is not reached after these four attempts, so it stands in signoff/pending with its
 best figure. What is left is spread over the periphery (runs/power_blocks.csv), and the largest single

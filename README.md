@@ -106,6 +106,9 @@ been run again since.
 | `make study` | reruns the three switch-study grids into runs/switch_study_*.csv |
 | `make write-margin` | the write margin over 100 samples at sf_cold, into runs/write_margin.txt |
 | `make periphery-standby` | VDD current of the sleeping macro block by block, into runs/periphery_standby.csv |
+| `make power-blocks` | active power at tt block by block, each block's VDD behind 1 ohm, into runs/power_blocks.csv |
+| `make accuracy` | the pattern's first cycles at CI's reltol and at 1e-4, tt and ss_cold, into runs/accuracy.csv |
+| `make switch-driver` | the switch gate driver alone at every corner and VDD/VDDA ratio, into runs/switch_driver.txt |
 | `make dr8` | the clock held high for 1 us after a read at ff_hot |
 | `make crossings` | each block's shortest bench at ss_hot, ff_cold, sf_hot and fs_cold, into runs/crossings.txt |
 | `make hold-sweep` | hold SNM over 30 samples at forced cell voltages at tt, ss_cold and fs_hot, into runs/hold_sweep.csv |
