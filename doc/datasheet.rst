@@ -123,6 +123,30 @@ Active power is simulated at tt only, as the specification sets it. The peripher
 table is the VDD current of the sleeping macro divided by 256 bits. doc/periphery_standby.rst splits it
 by block.
 
+Simulator tolerance
+~~~~~~~~~~~~~~~~~~~
+
+The figures above come from gear integration at reltol 1e-3, which CI can afford. ``make accuracy`` runs
+the pattern's first 16 cycles at that tolerance and at 1e-4 (runs/accuracy.csv, commit eb3165e,
+extracted column). CI's setting reads every timing figure late, so the access figures are pessimistic and
+the order rows read slightly optimistic margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, reltol 1e-3 against 1e-4
+     - ss_cold, reltol 1e-3 against 1e-4
+   * - Read access
+     - 2.300 against 2.238 ns (+2.7 %)
+     - 3.601 against 3.485 ns (+3.3 %)
+   * - WWL falling to precharge
+     - 0.559 against 0.550 ns (+1.6 %)
+     - 0.851 against 0.828 ns (+2.8 %)
+   * - GO to the delayed clock
+     - 0.153 against 0.133 ns (+16 %)
+     - 0.179 against 0.154 ns (+17 %)
+
 Area
 ~~~~
 
