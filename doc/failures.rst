@@ -265,3 +265,14 @@ with VDD high), but sf_cold, fs_hot and the run with VDD 10 % low stopped on a t
 data registers' clock gate, whose latch the first operating point left undecided while CLK started high.
 With CLK starting low and the input buffers replaced by a source resistance, ss_cold and sf_cold still
 stopped at 2 ns, in the power-up ramp, in sram_ctrl's cells. The bench keeps reltol 1e-4.
+
+The data clock gate gave D a hold time
+--------------------------------------
+
+The kit clock gate that clocks the 16 data registers drives them with no clock tree in the SPICE
+netlist, so their clock edge comes 218 ps (tt) to 314 ps (ss_cold) after CLK, while the address, WE and
+GO registers take CLK directly. A review run at tt with D changing 42 ps after the CLK edge wrote the
+next word instead of the current one. The benches change D at the falling edge and never saw it. The
+d_hold bench now measures the hold time of D at every corner (0.355 ns at ss_cold), the row
+d_hold_time holds it to 0.5 ns, and the datasheet states it. The OpenROAD flow balances the gated clock
+against CLK in its own layout, so its hold slack does not show this.
