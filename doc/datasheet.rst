@@ -119,7 +119,8 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C)
 
 .. include:: datasheet_results.rst
 
-Active power is simulated at tt only, as the specification sets it. The periphery column of the standby
+Active power is bounded at tt, as the specification sets it, and printed at the other corners from the
+same window of the pattern bench. The periphery column of the standby
 table is the VDD current of the sleeping macro divided by 256 bits. doc/periphery_standby.rst splits it
 by block.
 

@@ -48,10 +48,9 @@ simulated from its Magic extraction while the decoder, wordline drivers, access 
 stay schematic (with estimated wire loads) or kit cells; *model* means the Python model in model/. Rows
 that are not met, and findings still open, are listed in signoff/pending.
 
-The figures below come from runs of the circuit of commit eb3165e outside CI unless named otherwise: the
-pattern bench at all five corners, the standby bench's seven runs and the sense bench's 150 samples. The
-hold, write-margin and model rows come from the two-core CI run of f721c37, whose column, switches and
-cell are unchanged. The row active_power_target (190 uW, the project's own aim) is not met and stands in
+The figures below come from `signoff sim` runs of the circuit of commit eb3165e outside CI: the pattern,
+standby, sense, hold and model benches at every corner, the sequencer's bench and flow, and the d_hold
+bench. The write-margin rows come from the two-core CI run of f721c37, whose cell is unchanged. The row active_power_target (190 uW, the project's own aim) is not met and stands in
 signoff/pending with the deep-standby mode and the column at the cell pitch.
 
 | Row | Limit | Worst figure | Corner | Source |
@@ -83,6 +82,8 @@ setting, which reads access 2.7 % (tt) and 3.3 % (ss_cold) late against reltol 1
 
 The model also gives, at each corner's own temperature, a wake energy of 5.7 to 9.1 pJ and a break-even
 sleep of 8.6 us at ff_hot, 0.37 ms at tt and 4.3 ms at ss_cold (runs/model_sweep.csv, `make model-sweep`).
+That sweep was made before the model's wake deck took the switch driver, which lowered the wake energy at
+tt from 6.08 to 5.99 pJ in the model bench, and has not been rerun.
 The hold and sense failure probabilities are in the datasheet.
 
 The drawn column (signoff/column.toml) passes the kit's KLayout DRC with no error and LVS in Magic and
