@@ -450,7 +450,8 @@ to R4 are their findings. Figures name their runs (extracted column, schematic p
      - One whole-macro run a corner: the pattern measures every read figure and the power window. The
        host drives through a source resistance, and the sense bench parses its read deck once. The
        standby bench keeps reltol 1e-4, because 1e-3 stopped three of its runs (doc/failures.rst).
-     - runs/bench_times.rst, two-core run of eb3165e.
+     - runs/bench_times.rst; the two-core run of eb3165e did not finish within its record, so pending
+       ``ci_time`` stays with the measured figures.
    * - G3
      - CI's setting (gear at reltol 1e-3) reads timing a few percent slow, and no record said how much.
      - minor

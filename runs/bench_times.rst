@@ -2,12 +2,15 @@ Bench cost
 ==========
 
 CI must finish within its 120 minutes on a machine with 2 cores. The budget of the plan is 205 CPU
-minutes of simulation and 105 minutes of wall time on two cores before deep standby. The table gives
-each bench's cost in the two-core CI run of commit eb3165e (``taskset -c 0,1 bash .ci/run`` on a clean
-clone with an empty HOME). signoff ran two simulations at a time on the two cores, and each ngspice run
-is one thread, so a run's wall time, taken from the files of its run folder, is its CPU time. Other
-recorded runs (``make accuracy``, ``make power-blocks``) used cores 2 to 7 of the same machine during
-the first 45 minutes of that run.
+minutes of simulation and 105 minutes of wall time on two cores before deep standby. A two-core CI run of
+commit eb3165e (``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) was started at
+17:37 and had not finished when this record was written at 19:15, so its total is not measured. Its
+pytest took 1.4 minutes and signoff/column.toml passed in about 3 minutes. signoff then ran two pattern
+runs at a time, and each ngspice run is one thread, so a run's wall time, taken from the files of its run
+folder, is its CPU time. Other recorded runs (``make accuracy``, ``make power-blocks``, the sense, hold
+and model benches) used cores 2 to 7 of the same machine for most of that time, which slows a
+memory-bound ngspice run on the other cores too. The other benches' costs below come from runs of the
+same circuit on the shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -19,43 +22,50 @@ the first 45 minutes of that run.
      - Notes
    * - pattern
      - 5 corners
-     - CI_PATTERN
+     - tt 49.6 and ss_cold 51.2 min (two-core run, machine shared), ff_hot and sf_cold over 40 min each
      - 137
      - 74 cycles in march order and a 24 ms sleep, 48,400 to 53,300 Newton iterations; the read figures at
        every corner and the power window at tt
    * - sense
      - 150 samples
-     - CI_SENSE
+     - about 21 min (150 samples, 1.2 s a sample less than before)
      - 18
      - one ngspice session and one parse of the read deck a sample for both polarities, 16 search runs on
        the sense amplifier alone
    * - standby
      - 7 runs
-     - CI_STANDBY
+     - about 24 min (unchanged, reltol 1e-4)
      - 16
      - five corners and the two runs with VDD 10 % below and above VDDA at ff_hot, reltol 1e-4
    * - hold
      - 500 samples
-     - CI_HOLD
+     - about 21 min (unchanged)
      - 21
      - one column, mostly parsing the deck and the models
    * - model, write_margin, seq, seq_flow, d_hold
      - 5, 100, 1, 1 and 5
-     - CI_SMALL
+     - about 13 min, and 6 to 8 min for d_hold (75 s a corner on a loaded machine)
      - 13
      - device tables and operating points; one cell; Icarus; the OpenROAD flow; sram_ctrl alone
    * - planted faults of pirstandbyram.toml
      - 2
-     - CI_FAULTS
+     - about 3 min
      - (above)
      - one standby run at ff_hot and the sequencer bench
    * - column (signoff/column.toml)
      - 5 corners and 2 faults
-     - CI_COLUMN
+     - about 3 min with DRC, LVS and extraction, and the faults
      -
      - from the check times that signoff printed
 
-CI_SUMMARY
+The pattern runs cost more CPU time than their Newton iterations predict. The five runs of this circuit
+took 48,400 to 53,300 iterations, fewer than the 56,000 of f721c37, but 35 to 51 CPU minutes each on
+this machine today against 26 to 30 then, about 45 ms an iteration against 30. The cause is not found.
+The decks now save about 120 vectors instead of about 20 for the read figures, and the machine was shared
+for most of the runs. At the measured rates the simulations of CI add up to about 250 CPU minutes, so a
+machine with 2 cores would need about 130 minutes, above CI's 120 and the budget's 105. The miss stands
+in signoff/pending (ci_time). On 8 cores the five pattern runs go side by side and CI takes under an
+hour.
 
 Before and after
 ----------------
