@@ -4,7 +4,7 @@ Bench cost
 CI must finish within its 120 minutes on a machine with 2 cores. The budget of the plan is 205 CPU
 minutes of simulation and 105 minutes of wall time on two cores before deep standby. A two-core CI run of
 commit eb3165e (``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) was started at
-17:37 and had not finished when this record was written at 19:15, so its total is not measured. Its
+17:37 and had not finished when this record was written at 19:20, so its total is not measured. Its
 pytest took 1.4 minutes and signoff/column.toml passed in about 3 minutes. signoff then ran two pattern
 runs at a time, and each ngspice run is one thread, so a run's wall time, taken from the files of its run
 folder, is its CPU time. Other recorded runs (``make accuracy``, ``make power-blocks``, the sense, hold
@@ -22,7 +22,7 @@ same circuit on the shared machine.
      - Notes
    * - pattern
      - 5 corners
-     - tt 49.6 and ss_cold 51.2 min (two-core run, machine shared), ff_hot and sf_cold over 40 min each
+     - tt 49.6, ss_cold 51.2 and ff_hot 46.8 min, sf_cold over 47 min (two-core run, machine shared)
      - 137
      - 74 cycles in march order and a 24 ms sleep, 48,400 to 53,300 Newton iterations; the read figures at
        every corner and the power window at tt
@@ -59,12 +59,12 @@ same circuit on the shared machine.
      - from the check times that signoff printed
 
 The pattern runs cost more CPU time than their Newton iterations predict. The five runs of this circuit
-took 48,400 to 53,300 iterations, fewer than the 56,000 of f721c37, but 35 to 51 CPU minutes each on
-this machine today against 26 to 30 then, about 45 ms an iteration against 30. The cause is not found.
+took 48,400 to 53,300 iterations, fewer than the 56,000 of f721c37, but 47 to 51 CPU minutes each in
+the two-core run against 26 to 30 then, about 55 ms an iteration against 30. The cause is not found.
 The decks now save about 120 vectors instead of about 20 for the read figures, and the machine was shared
-for most of the runs. At the measured rates the simulations of CI add up to about 250 CPU minutes, so a
-machine with 2 cores would need about 130 minutes, above CI's 120 and the budget's 105. The miss stands
-in signoff/pending (ci_time). On 8 cores the five pattern runs go side by side and CI takes under an
+for most of the runs. At the measured rates the simulations of CI add up to about 330 CPU minutes, so a
+machine with 2 cores would need about 170 minutes, above CI's 120 and the budget's 105. The miss stands
+in signoff/pending (ci_time). On 8 cores the five pattern runs go side by side and CI takes about an
 hour.
 
 Before and after
