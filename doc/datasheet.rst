@@ -50,7 +50,8 @@ Pins
        CLK rises (ss_cold, d_hold bench), because the data registers' clock comes through a clock gate.
    * - Q[15:0]
      - output
-     - read data, held until the next read
+     - read data, held until the next read. Access and active power are given with an sg13g2_buf_1
+       input and 5 fF of wire on each output.
    * - SLEEP
      - input
      - standby request, sampled on the falling edge
@@ -68,8 +69,11 @@ Pins
      - supply
      - ground and substrate
 
-VDD and VDDA are both 1.2 V and may differ by up to 10 % either way. VDD must come up together with VDDA
-or before it, because the switch gate drivers on VDDA take their state from the control logic on VDD.
+VDD and VDDA are both 1.2 V. VDD may lie up to 10 % above VDDA, and up to 10 % below it only in
+standby, because reads with VDD 10 % below VDDA miss the 30 mV sense margin at sf_cold: the bitlines
+precharge from VDDC, that is from VDDA, so at sense enable they sit close to a lower VDD, where the sense
+amplifier on VDD has a wider offset. VDD must come up together with VDDA or before it, because the
+switch gate drivers on VDDA take their state from the control logic on VDD.
 
 Operation
 ---------
@@ -156,7 +160,9 @@ macro's area is an estimate. Sixteen columns take 0.0178 mm2. The control logic'
 (instance area in the OpenROAD flow of sram_ctrl). The decoder, wordline drivers and access timing hold
 about 580 devices, which we take at 2 um2 each, or 0.0012 mm2. The macro would then take about
 0.020 mm2, with the columns abutting at their drawn width, which is wider than the cell (column_pitch in
-signoff/pending).
+signoff/pending). The top level's wire loads are estimated for columns at a 4 um pitch. With the columns
+abutting at their drawn width these wires are about three times longer, and active power at tt then
+exceeds 200 uW.
 
 .. figure:: column_layout.png
 

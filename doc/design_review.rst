@@ -513,6 +513,25 @@ to R4 are their findings. Figures name their runs (extracted column, schematic p
        no row at all.
      - ``read_access``, ``wlb_before_wordline``, ``write_release_order`` (pattern bench at every corner).
 
+Review of the sense bench and the documented supplies
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S2
+     - Reads with VDD 10 % below VDDA, a heavier Q load and columns at their drawn width were allowed or
+       left unstated.
+     - minor
+     - Datasheet, README and pending list state the supply skew, the Q load and the 4 um wire estimates.
+     - documents only.
+
 Departures from the plan
 ------------------------
 

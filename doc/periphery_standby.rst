@@ -58,8 +58,9 @@ SLP and SLP_N drive the gates of the 16 upper and 16 lower main switch devices. 
 its source and n-well on VDDA, so a gate driven from VDD turns it on as soon as VDD lies below VDDA. With
 VDD 10 % low at ff_hot the two kit buffers on VDD that drove these gates let VDDC rise to within 27 mV of
 VDDA, and standby reached 313.9 pA/bit. The gates are therefore driven from VDDA, the macro's always-on
-supply, by one cell of our own (switch_driver), and VDD may lie anywhere from 10 % below to 10 % above
-VDDA.
+supply, by one cell of our own (switch_driver), and in standby VDD may lie anywhere from 10 % below to
+10 % above VDDA. Reads need VDD no lower than VDDA, since with VDD 10 % below VDDA the sense margin at
+sf_cold falls short of 30 mV (doc/datasheet.rst, Pins).
 
 The driver takes SLPR and SLP_NR, the complementary outputs of sram_ctrl on VDD, and applies them to NMOS
 gates only:
