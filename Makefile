@@ -13,7 +13,7 @@ generated:
 	$(PYTHON) cells/gen_levels.py
 	$(PYTHON) benches/host.py
 	git diff --exit-code -- cells/column.spice cells/pirstandbyram.spice cells/row_decoder.spice benches/pattern.sp benches/power.sp benches/accuracy.sp benches/accuracy_fine.sp \
-		benches/pattern_vectors.sp benches/power_vectors.sp benches/accuracy_vectors.sp \
+		benches/pattern_vectors.sp benches/power_vectors.sp benches/accuracy_vectors.sp benches/sense_deck.sp \
 		|| (echo "generated files differ from their generators"; exit 1)
 
 sim: all

@@ -622,6 +622,126 @@ def accuracy_deck(reltol):
     return "\n".join(lines) + "\n"
 
 
+# SENSE DECK
+# The sense bench reads through the top level's own netlist: row 6, then row 5 one period later, and
+# scores the second read in two columns, a one in column 0 and a zero in column 1. sense.py fills in
+# the kit's header and the netlist of the listed blocks and drives the deck in one ngspice session.
+
+SENSE_FIRST_ROW = 6
+SENSE_ROW = 5
+SENSE_WORD = 0x5555         # row 5; every other row holds the complement
+SENSE_COLUMNS = {"one": 0, "zero": 1}
+SENSE_EDGE = 1e-9           # rising edge of the read of row 6; row 5 follows one period later
+# A time grid over the scored read, from 0.3 to 3 ns after its edge, in 40 ps. Against reltol 1e-4 at
+# tt the free step read the split 3.9 mV high and sense enable 57 ps late; the grid reads them 1.1 mV
+# low and on time, for 37 % more iterations. A 50 ps step limit over the whole run read 3.3 mV high.
+SENSE_GRID = (0.3e-9, 3e-9, 40e-12)
+CONTROL_PORTS = (["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
+                 + ["SLEEP"] + [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)]
+                 + ["WE_Q", "GO", "SLPR", "SLP_NR", "READY", "VDD", "VSS"])
+
+
+def sense_saves():
+    """Vectors of the two scored columns, their outputs and the access path, in the schematic's names."""
+    saves = ["v(vdd)", "v(clk)", "v(mark)", "v(xdut.sae)"]
+    for column in SENSE_COLUMNS.values():
+        prefix = f"xdut.xcol{column}"
+        saves += [f"v({prefix}.bl)", f"v({prefix}.blb)", f"v(q{column})",
+                  f"v({prefix}.xsa.set_n)", f"v({prefix}.xsa.reset_n)", f"v({prefix}.xc{SENSE_ROW}.qb)"]
+        saves += [f"v({prefix}.xc{row}.q)" for row in range(WORDS)]
+    return saves
+
+
+def control_stand_in():
+    """sram_ctrl's ports, each output following its pin through one kit cell."""
+    lines = [".subckt sram_ctrl " + " ".join(CONTROL_PORTS[:24]), "+ " + " ".join(CONTROL_PORTS[24:])]
+    lines += [f"XBA{bit} AQ{bit} A{bit} VDD VSS sg13g2_buf_1" for bit in range(4)]
+    lines += [f"XBD{bit} DQ{bit} D{bit} VDD VSS sg13g2_buf_1" for bit in range(BITS)]
+    lines += ["XBWE WE_Q WE VDD VSS sg13g2_buf_1", "XBGO GO CE VDD VSS sg13g2_buf_1",
+              "XBSLP SLPR SLEEP VDD VSS sg13g2_buf_1", "XISLP SLP_NR SLEEP VDD VSS sg13g2_inv_1",
+              "XBREADY READY RST_N VDD VSS sg13g2_buf_1", ".ends"]
+    return lines
+
+
+def sense_deck():
+    scored = SENSE_EDGE + PERIOD
+    fall = SENSE_EDGE + PERIOD / 2
+    clock = [(0.0, "0"), (SENSE_EDGE, "0"), (SENSE_EDGE + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, "0"),
+             (scored, "0"), (scored + EDGE, "{vdd}")]
+    lines = [
+        "Sense margin: the top level reads row 6, then row 5 one cycle later at 50 MHz", NOTE,
+        "* sense.py fills in the kit's header, the netlist of the listed blocks and the kit's cells.",
+        ".include @HEADER@",
+        ".include @NETLIST@",
+        ".include @STDCELL@",
+        ".include $ROOT/cells/pirstandbyram.spice",
+        "",
+        "* CONTROL LOGIC STAND-IN",
+        "* The access path sees only sram_ctrl's outputs. Here each follows its pin through one kit cell, so",
+        "* the host changes A with the rising edge, as the address registers would, and GO stays high with CE.",
+        "* The window opens on the delayed clock, which follows the registers at every corner.",
+        *control_stand_in(),
+        "",
+        "* SUPPLIES",
+        "VDD VDD 0 {vdd}",
+        "VDDA VDDA 0 {vdd}",
+        "VBENCH VB 0 {vdd}",
+        "",
+        "* MACRO",
+        "XDUT CLK RST_N CE WE A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS))
+        + " SLEEP " + " ".join(f"Q{bit}" for bit in range(BITS)) + " READY VDD VDDA 0 pirstandbyram",
+        "",
+        "* HOST",
+        f"* The rising edges at {SENSE_EDGE * 1e9:g} and {scored * 1e9:g} ns read row {SENSE_FIRST_ROW} and row {SENSE_ROW}. "
+        "CE and RST_N stay high,",
+        "* WE, SLEEP and D low.",
+    ]
+    lines += pwl(clock, "SCLK", "CLK_S")
+    lines += ["VSHIGH HIGH_S 0 {vdd}", "VSLOW LOW_S 0 0", f"RHCLK CLK CLK_S {CLOCK_OHMS}",
+              f"RHRST_N RST_N HIGH_S {INPUT_OHMS}", f"RHCE CE HIGH_S {INPUT_OHMS}", f"RHWE WE LOW_S {INPUT_OHMS}",
+              f"RHSLEEP SLEEP LOW_S {INPUT_OHMS}"]
+    for bit in range(4):
+        first, second = (SENSE_FIRST_ROW >> bit) & 1, (SENSE_ROW >> bit) & 1
+        if first == second:
+            lines.append(f"RHA{bit} A{bit} {'HIGH_S' if first else 'LOW_S'} {INPUT_OHMS}")
+        else:
+            levels = ["{vdd}" if value else "0" for value in (first, second)]
+            lines += pwl([(0.0, levels[0]), (scored, levels[0]), (scored + EDGE, levels[1])], f"SA{bit}", f"A{bit}_S")
+            lines.append(f"RHA{bit} A{bit} A{bit}_S {INPUT_OHMS}")
+    lines += [f"RHD{bit} D{bit} LOW_S {INPUT_OHMS}" for bit in range(BITS)]
+    lines += ["", "* OUTPUT LOADS, A FLIP-FLOP INPUT AND ITS WIRE"]
+    for bit in range(BITS):
+        lines += [f"XL{bit} QL{bit} Q{bit} VB 0 sg13g2_buf_1", f"CQ{bit} Q{bit} 0 5f"]
+    lines.append("XLR READYL READY VB 0 sg13g2_buf_1")
+    lines += ["", "* MARK, HIGH FROM THE SCORED EDGE ON, SO THE READ CAN STOP ONCE BOTH SCORED Q HAVE FLIPPED"]
+    lines += pwl([(0.0, "0"), (scored, "0"), (scored + EDGE, "1")], "MARK", "MARK")
+    start, stop, step = SENSE_GRID
+    corners = [(0.0, "0")] + [(scored + start + index * step, str(index % 2))
+                              for index in range(round((stop - start) / step) + 1)]
+    lines += ["", "* TIME GRID OVER THE SCORED READ: ngspice puts a time point on every corner of this source"]
+    lines += pwl(corners, "GRID", "GRID") + ["RGRID GRID 0 1meg"]
+    lines += ["", "* STORED DATA",
+              f"* Row {SENSE_ROW} holds {SENSE_WORD:04X} and every other row {SENSE_WORD ^ 0xFFFF:04X}, so in the scored read each",
+              "* column's fifteen other cells hold the complement and leak against it. Each output latch starts at",
+              f"* row {SENSE_ROW}'s data, so both reads flip every Q. Only the low node of each cell and latch is held, by",
+              "* 1e10 S in the operating point, let go at the first time step as a .ic would be. The same hold as a",
+              "* .ic made each operating-point iteration of this deck about seven times slower."]
+    for column in range(BITS):
+        prefix = f"xdut.xcol{column}"
+        for row in range(WORDS):
+            word = SENSE_WORD if row == SENSE_ROW else SENSE_WORD ^ 0xFFFF
+            node = f"{prefix}.xc{row}.{'qb' if (word >> column) & 1 else 'q'}"
+            lines.append(f"BH{column}_{row} {node} 0 I=1e10*(1-u(time))*v({node})")
+        node = f"{prefix}.xsa.{'latch_n' if (SENSE_WORD >> column) & 1 else 'latch'}"
+        lines.append(f"BH{column}_LATCH {node} 0 I=1e10*(1-u(time))*v({node})")
+    saves = sense_saves()
+    lines += ["", "* Gear integration, as in the other whole-macro decks.", ".option klu noinit method=gear",
+              ".save " + " ".join(saves[:8])] + ["+ " + " ".join(saves[start:start + 8])
+                                               for start in range(8, len(saves), 8)]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sleep-ms", type=float, default=SLEEP_S * 1e3)
@@ -637,6 +757,7 @@ def main():
     (out / "accuracy.sp").write_text(accuracy_deck(1e-3))
     (out / "accuracy_fine.sp").write_text(accuracy_deck(1e-4))
     (out / "accuracy_vectors.sp").write_text(vector_file(accuracy_host(), "accuracy bench host vectors"))
+    (out / "sense_deck.sp").write_text(sense_deck())
 
 
 if __name__ == "__main__":

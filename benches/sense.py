@@ -17,32 +17,41 @@ COLUMN = ROOT / "cells" / "column.spice"
 AMPLIFIER = ROOT / "cells" / "sense_amp.spice"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-READ_STEP = 20e-12  # s, splits within 0.6 mV of a 10 ps step, a 40 ps step adds 1.5 mV
-READ_STOP = 6e-9  # s, unless Q has flipped before
+# The read deck (benches/sense_deck.sp, typed out by benches/host.py) reads row 6 and then row 5 one
+# period later through the top level, and the second read is scored in two columns.
+ROW = 5  # row of the scored read, every other row holds the complement
+WORD = 0x5555  # data of row 5
+COLUMNS = {True: 0, False: 1}  # scored column of a one and of a zero
+CLOCK_EDGES = 2  # rising edges: the read of row 6, the scored read
+READ_STEP = 20e-12  # s, the print step of the read
+READ_MAX_STEP = 100e-9  # s, so the step follows the truncation error and the deck's time grid over the scored read
+READ_STOP = 27e-9  # s, 6 ns past the scored edge, unless both scored Q have flipped before
 SEARCH_STEP = 20e-12  # a 40 ps step moved the threshold by 4 to 8 mV
 SEARCH_FIRE = 0.2e-9  # start of the sense enable ramp in a search run
 SEARCH_SETTLE = 3.5e-9  # s, from the end of the ramp; near its threshold the latch takes 2 ns at ss_cold
 SEARCH_SPAN = 0.150  # V either side of zero, 2.3 mV resolution; offsets reach 110 mV
 SEARCH_STEPS = 8
 SUPPLY_TOLERANCE = 1e-3  # V
-COMMAND_TIMEOUT = 300  # s for one ngspice command
+# s, a guard against a session that hangs; the bench's minutes in signoff/pirstandbyram.toml bind first
+COMMAND_TIMEOUT = 1800
 
-VECTORS = ("v(vdd)", "v(clk)", "v(sae)", "v(xcol.bl)", "v(xcol.blb)", "v(q)",
-           "v(xcol.xsa.set_n)", "v(xcol.xsa.reset_n)")
 SEARCH_VECTORS = ("v(vdd)", "v(sae)", "v(xcol.xsa.set_n)", "v(xcol.xsa.reset_n)")
-ROW = 5  # row under test, every other row holds the complement
-CELL_VECTORS = (f"v(xcol.xc{ROW}.qb)", *(f"v(xcol.xc{row}.q)" for row in range(16)))
-HOLD_TOLERANCE = 0.01  # V from its held level at the start of a read
+HOLD_TOLERANCE = 0.01  # V from its held level at the start of the run
 DRAWN = ("w", "l", "delvto", "factuo")  # what the kit's mismatch wrapper draws for each MOS
-# bench net, leaf cell and port of the gates that the other 15 columns and row drivers add
-LOADS = (("WL5", "bitcell", "WL"), ("WWL5", "bitcell", "WWL"), ("WLB5", "bitcell", "WLB"),
-         ("SAE", "sense_amp", "SAE"), ("PRE_N", "precharge_write", "PRE_N"),
-         ("RREF", "precharge_write", "RREF"), ("WEN", "precharge_write", "WEN"),
-         ("WLE", "wl_driver", "WLE"), ("WWLE", "wl_driver", "WWLE"))
-COPIES = 15
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 FAILURE = re.compile(r"\berror\b|abort|too small|no such command|undefined|cannot|could not|"
                      r"unknown|fatal|not found|no circuit", re.IGNORECASE)
+
+
+def column_vectors(column):
+    """Vectors of one scored column in the schematic's names: its bitlines, output, latch and cells."""
+    prefix = f"xdut.xcol{column}"
+    return (f"v({prefix}.bl)", f"v({prefix}.blb)", f"v(q{column})", f"v({prefix}.xsa.set_n)",
+            f"v({prefix}.xsa.reset_n)", f"v({prefix}.xc{ROW}.qb)", *(f"v({prefix}.xc{row}.q)" for row in range(16)))
+
+
+VECTORS = ("v(vdd)", "v(clk)", "v(mark)", "v(xdut.sae)", *column_vectors(COLUMNS[True]),
+           *column_vectors(COLUMNS[False]))
 
 
 class BenchError(Exception):
@@ -50,8 +59,8 @@ class BenchError(Exception):
 
 
 def flat_names(text):
-    """Inner nets of the column as the extracted netlist names them (xcol.xc5.q becomes xcol.xc5_q)."""
-    return re.sub(r"\bxcol\.(x\w+)\.(\w+)", r"xcol.\1_\2", text)
+    """Inner nets of a column as the extracted netlist names them (xdut.xcol0.xc5.q becomes xdut.xcol0.xc5_q)."""
+    return re.sub(r"\b((?:xdut\.)?xcol\d*)\.(x\w+)\.(\w+)", r"\1.\2_\3", text)
 
 
 # WAVEFORMS
@@ -111,48 +120,68 @@ def check_supply(wave, vdd):
 
 # READ AND DECISION
 
-def measure_read(wave, vdd, stored):
-    """Split at sense enable, positive when it favours the stored value, and the enable edge."""
+def rising_edges(time, values, level):
+    """Every time at which `values` passes `level` upwards."""
+    above = values >= level
+    edges = np.flatnonzero(~above[:-1] & above[1:])
+    share = (level - values[edges]) / (values[edges + 1] - values[edges])
+    return list(time[edges] + share * (time[edges + 1] - time[edges]))
+
+
+def measure_read(wave, vdd, stored, column):
+    """Split of one column at sense enable in the scored read, positive when it favours the stored value,
+    the common mode of its bitlines and the enable's 20 to 80 % rise."""
     time, half = wave["time"], vdd / 2
-    data = "a one" if stored else "a zero"
+    data = f"a {'one' if stored else 'zero'} in column {column}"
     check_supply(wave, vdd)
 
-    clock = crossing(time, wave["v(clk)"], half, rising=True)
-    if clock is None:
-        raise BenchError(f"the clock never rose in the read of {data}")
-    enable = wave["v(sae)"]
-    if enable[time <= clock].max() >= half:
-        raise BenchError(f"sense enable was high before the clock edge in the read of {data}")
-    fire = crossing(time, enable, half, rising=True, after=clock)
+    edges = rising_edges(time, wave["v(clk)"], half)
+    if len(edges) != CLOCK_EDGES:
+        raise BenchError(f"the clock rose {len(edges)} times, not {CLOCK_EDGES}, in the read of {data}")
+    first, scored = edges[-2:]
+    if value_at(time, wave["v(mark)"], scored + 0.2e-9) < 0.5:
+        raise BenchError(f"the mark was low after the scored edge at {scored * 1e9:.3f} ns")
+    enable = wave["v(xdut.sae)"]
+    previous = crossing(time, enable, half, rising=True, after=first)
+    if previous is None or previous > scored or value_at(time, enable, scored) >= half:
+        raise BenchError(f"sense enable did not fire and fall in the cycle before the read of {data}")
+    fire = crossing(time, enable, half, rising=True, after=scored)
     if fire is None:
         raise BenchError(f"the read of {data} never fired sense enable")
-    low = crossing(time, enable, 0.2 * vdd, rising=True, after=clock)
-    high = crossing(time, enable, 0.8 * vdd, rising=True, after=clock)
+    low = crossing(time, enable, 0.2 * vdd, rising=True, after=scored)
+    high = crossing(time, enable, 0.8 * vdd, rising=True, after=scored)
     if high is None or not high > low:
         raise BenchError(f"sense enable never reached 80 % of the supply in the read of {data}")
 
-    line = value_at(time, wave["v(xcol.bl)"], fire)
-    cell_line = value_at(time, wave["v(xcol.blb)"], fire)
+    prefix = f"v(xdut.xcol{column}"
+    line = value_at(time, wave[f"{prefix}.bl)"], fire)
+    cell_line = value_at(time, wave[f"{prefix}.blb)"], fire)
     split = line - cell_line if stored else cell_line - line
 
-    output = wave["v(q)"]
-    start, end = ("low", "high") if stored else ("high", "low")
-    if not level_is(output[0], start, vdd):
-        raise BenchError(f"Q started at {output[0]:.3f} V, not {start}, in the read of {data}")
-    if not level_is(output[-1], end, vdd):
-        after = time >= fire
-        lowest = [wave[name][after].min() for name in ("v(xcol.xsa.set_n)", "v(xcol.xsa.reset_n)")]
-        raise BenchError(f"Q ended at {output[-1]:.3f} V, not {end}, in the read of {data} "
-                         f"(split at sense enable {1e3 * split:+.1f} mV, then SET_N fell to "
-                         f"{lowest[0]:.3f} V and RESET_N to {lowest[1]:.3f} V)")
+    # The output latch starts at the scored data, the read of row 6 turns it over and the scored read
+    # turns it back, so a right Q at the end proves that the scored read set it.
+    output = wave[f"v(q{column})"]
+    level, other = ("high", "low") if stored else ("low", "high")
+    for name, instant, expected in (("started", time[0], level), ("was", scored, other), ("ended", time[-1], level)):
+        value = value_at(time, output, instant)
+        if not level_is(value, expected, vdd):
+            if name != "ended":
+                raise BenchError(f"Q{column} {name} at {value:.3f} V, not {expected}, "
+                                 f"{'at the scored edge' if name == 'was' else 'at the start'} of the read of {data}")
+            after = time >= fire
+            lowest = [wave[f"{prefix}.xsa.{node})"][after].min() for node in ("set_n", "reset_n")]
+            raise BenchError(f"Q{column} ended at {value:.3f} V, not {expected}, in the read of {data} "
+                             f"(split at sense enable {1e3 * split:+.1f} mV, then SET_N fell to "
+                             f"{lowest[0]:.3f} V and RESET_N to {lowest[1]:.3f} V)")
     return {"split": split, "common_mode": (line + cell_line) / 2, "rise": float(high - low)}
 
 
-def check_stored(wave, vdd, stored):
-    """Cell data at the start of a read, the row under test at `stored` and every other row at its complement."""
-    data = "a one" if stored else "a zero"
-    expected = {f"v(xcol.xc{ROW}.qb)": (1 - stored) * vdd}
-    expected.update({f"v(xcol.xc{row}.q)": (stored if row == ROW else 1 - stored) * vdd for row in range(16)})
+def check_stored(wave, vdd, stored, column):
+    """Cell data of one column at the start, row 5 at `stored` and every other row at its complement."""
+    data = f"a {'one' if stored else 'zero'} in column {column}"
+    prefix = f"v(xdut.xcol{column}"
+    expected = {f"{prefix}.xc{ROW}.qb)": (1 - stored) * vdd}
+    expected.update({f"{prefix}.xc{row}.q)": (stored if row == ROW else 1 - stored) * vdd for row in range(16)})
     for name, level in expected.items():
         start = wave[name][0]
         if abs(start - level) > HOLD_TOLERANCE:
@@ -263,14 +292,14 @@ class Ngspice:
             raise BenchError(f"ngspice failed on {commands[0]!r}: {failures[0]}")
         return output
 
-    def transient(self, step, stop, name, vectors=VECTORS, until=None):
+    def transient(self, step, stop, name, vectors=VECTORS, until=None, max_step=None):
         """Waveforms of a transient to `stop`, or to the first point at which the condition `until` holds."""
         path = self.folder / name
         path.unlink(missing_ok=True)
         step, stop = f"{step:.4g}", f"{stop:.4g}"
         if until:
             self.run("delete all", f"stop when {until}")
-        output = self.run(f"tran {step} {stop}")
+        output = self.run(f"tran {step} {stop}" + (f" 0 {max_step:.4g}" if max_step else ""))
         met = any("condition met" in line for line in output)
         if until:
             self.run("delete all")
@@ -292,7 +321,7 @@ class Ngspice:
         self.log.close()
 
 
-# LOADS
+# NETLISTS
 
 def spice_number(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
@@ -332,33 +361,6 @@ def read_subcircuits(text):
     return cells
 
 
-def load_devices(cells, copies=COPIES):
-    """One kit device per gate on each shared net, standing for that gate in `copies` other instances."""
-    lines = []
-    for net, cell, port in LOADS:
-        if cell not in cells:
-            raise BenchError(f"the netlist holds no subcircuit {cell}")
-        if port not in cells[cell]["ports"]:
-            raise BenchError(f"{cell} has no port {port}")
-        found = 0
-        for name, nodes, model, parameters in cells[cell]["devices"]:
-            if not model.endswith(("_nmos", "_pmos")) or len(nodes) != 4 or nodes[1] != port:
-                continue
-            try:
-                width = spice_number(parameters["w"])
-                length = parameters["l"]
-            except KeyError:
-                raise BenchError(f"{cell} {name} lacks w or l") from None
-            fingers = round(spice_number(parameters.get("ng", "1")))
-            rail = "VDD" if model.endswith("_pmos") else "0"
-            lines.append(f"XL{net}_{name} {rail} {net} {rail} {rail} {model} "
-                         f"w={copies * width * 1e6:.6g}u l={length} ng={copies * fingers}")
-            found += 1
-        if not found:
-            raise BenchError(f"no gate of {cell} sits on {port}")
-    return "\n".join(lines)
-
-
 # SEARCH CIRCUIT
 
 def column_body(text):
@@ -391,7 +393,7 @@ def extracted_amplifier(text):
             continue
         if not model.endswith(("_nmos", "_pmos")) or len(nodes) != 4:
             raise BenchError(f"sense amplifier device {fields[0]} is not a four-terminal kit MOS")
-        devices.append((f"xcol.{fields[0]}".lower(), model))
+        devices.append((fields[0].lower(), model))
         lines.append(" ".join(fields))
         kept.update(node.lower() for node in nodes)
     if not devices:
@@ -425,19 +427,20 @@ def schematic_amplifier():
     cells = read_subcircuits(AMPLIFIER.read_text())
     if "sense_amp" not in cells:
         raise BenchError(f"{AMPLIFIER} holds no subcircuit sense_amp")
-    devices = [(f"xcol.xsa.{name}".lower(), model) for name, _, model, _ in cells["sense_amp"]["devices"]]
+    devices = [(f"xsa.{name}".lower(), model) for name, _, model, _ in cells["sense_amp"]["devices"]]
     subcircuit = "\n".join([f".include {AMPLIFIER}", ".subckt sense_column SAE Q VDD VSS",
                             "XSA bl blb SAE Q VDD VSS sense_amp", ".ends"])
     return subcircuit, ["SAE", "Q", "VDD", "VSS"], devices
 
 
-def drawn_names(devices):
-    return [f"@n.{path}.n{model}[{parameter}]" for path, model in devices for parameter in DRAWN]
+def drawn_names(instance, devices):
+    """Mismatch parameters of the amplifier's devices under a column instance (xcol, xdut.xcol0)."""
+    return [f"@n.{instance}.{path}.n{model}[{parameter}]" for path, model in devices for parameter in DRAWN]
 
 
-def read_drawn(spice, devices):
-    """Mismatch draw of the devices as ngspice holds it, by parameter name."""
-    names = drawn_names(devices)
+def read_drawn(spice, instance, devices):
+    """Mismatch draw of the devices under `instance` as ngspice holds it, in the order of drawn_names."""
+    names = drawn_names(instance, devices)
     values = {}
     for start in range(0, len(names), 8):
         for line in spice.run("print " + " ".join(names[start:start + 8])):
@@ -450,16 +453,17 @@ def read_drawn(spice, devices):
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"ngspice printed no value of {missing[0]}")
-    return values
+    return [values[name] for name in names]
 
 
-def write_drawn(spice, devices, drawn):
-    """Gives the search's devices the read's mismatch draw, and reads it back."""
-    spice.run(*(f"alter {name} = {drawn[name]:.12g}" for name in drawn_names(devices)))
-    held = read_drawn(spice, devices)
-    for name, value in drawn.items():
-        if not math.isclose(held[name], value, rel_tol=1e-7, abs_tol=1e-15):
-            raise BenchError(f"{name} is {held[name]:.6g} in the search, not {value:.6g} as in the read")
+def write_drawn(spice, instance, devices, drawn):
+    """Gives the search's devices under `instance` a draw read from the read deck, and reads it back."""
+    names = drawn_names(instance, devices)
+    spice.run(*(f"alter {name} = {value:.12g}" for name, value in zip(names, drawn, strict=True)))
+    held = read_drawn(spice, instance, devices)
+    for name, value, kept in zip(names, drawn, held):
+        if not math.isclose(kept, value, rel_tol=1e-7, abs_tol=1e-15):
+            raise BenchError(f"{name} is {kept:.6g} in the search, not {value:.6g} as in the read")
 
 
 # BENCH
@@ -482,23 +486,15 @@ def settings(environment):
 
 
 def write_deck(folder, header, netlist):
+    """The read deck with the kit's header, the blocks' netlist and the kit's cells filled in."""
     deck = TEMPLATE.read_text()
     cells = read_subcircuits(Path(netlist).read_text())
-
-    # the other columns' gates come from the leaf schematics, which the extracted column no longer lists
-    leaves = {}
-    for _, cell, _ in LOADS:
-        if cell not in cells and cell not in leaves:
-            leaves.update(read_subcircuits((ROOT / "cells" / f"{cell}.spice").read_text()))
-    loads = load_devices({**leaves, **cells})
-
     # the drawn column comes extracted in the netlist; until then its schematic level is included
     extracted = "column" in cells
-    column = "" if extracted else f".include {COLUMN}"
     if not STDCELL.is_file():
         raise BenchError(f"the kit's standard cells are missing: {STDCELL}")
-    for token, text in (("@HEADER@", header), ("@NETLIST@", netlist), ("@COLUMN@", column),
-                        ("@STDCELL@", STDCELL), ("@LOADS@", loads)):
+    deck = deck.replace(".include @NETLIST@", f".include {netlist}" + ("" if extracted else f"\n.include {COLUMN}"))
+    for token, text in (("@HEADER@", header), ("@STDCELL@", STDCELL), ("$ROOT", ROOT)):
         deck = deck.replace(token, str(text))
     path = folder / "sense.sp"
     path.write_text(flat_names(deck) if extracted else deck)
@@ -534,18 +530,18 @@ def search_offset(spice, vdd, read):
     return bisect(decide, -SEARCH_SPAN, SEARCH_SPAN, SEARCH_STEPS)
 
 
-def read_cell(spice, vdd, stored):
-    # The read stops once Q has passed 90 % of its swing after the clock edge, since the rest of the
-    # cycle costs steps and changes neither the split nor Q. Q is not watched before the edge, so a
-    # read that starts from the wrong data runs on and fails on it.
-    if stored:
-        name, end = "read_one.txt", f"v(q) > {0.9 * vdd:.4g}"
-    else:
-        name, end = "read_zero.txt", f"v(q) < {0.1 * vdd:.4g}"
-    wave = spice.transient(READ_STEP, READ_STOP, name, (*VECTORS, *CELL_VECTORS),
-                           until=f"v(clk) > {vdd / 2:.4g} when {end}")
-    check_stored(wave, vdd, stored)
-    return measure_read(wave, vdd, stored)
+def read_both(spice, vdd):
+    """The whole-macro read, checked and measured in the column of a one and of a zero."""
+    # The run stops once both scored Q have passed 90 % of their swing after the scored edge, since the
+    # rest of the cycle costs steps and changes neither the split nor Q.
+    until = (f"v(mark) > 0.5 when v(q{COLUMNS[True]}) > {0.9 * vdd:.4g} "
+             f"when v(q{COLUMNS[False]}) < {0.1 * vdd:.4g}")
+    wave = spice.transient(READ_STEP, READ_STOP, "read.txt", VECTORS, until=until, max_step=READ_MAX_STEP)
+    reads = {}
+    for stored, column in COLUMNS.items():
+        check_stored(wave, vdd, stored, column)
+        reads[stored] = measure_read(wave, vdd, stored, column)
+    return reads
 
 
 def simulate(folder, header, netlist, vdd):
@@ -554,39 +550,35 @@ def simulate(folder, header, netlist, vdd):
     search_deck, devices = write_search_deck(folder, header, netlist)
     start = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=8")
 
-    # READS
-    # The read of a zero only alters VSTORED and starts from its own operating point. A reset would
-    # parse the whole deck again.
+    # READ
     spice = Ngspice(deck, folder, folder / "ngspice.log", probe)
     try:
         spice.run(*start)
-        one = read_cell(spice, vdd, stored=True)
-        drawn = read_drawn(spice, devices)
-        spice.run("alter vstored dc = 0")
-        zero = read_cell(spice, vdd, stored=False)
-        if read_drawn(spice, devices) != drawn:
-            raise BenchError("the sense amplifier's mismatch changed between the reads")
+        reads = read_both(spice, vdd)
+        drawn = {stored: read_drawn(spice, f"xdut.xcol{column}", devices) for stored, column in COLUMNS.items()}
     finally:
         spice.close()
 
     # OFFSET SEARCH
-    # The search deck holds the amplifier alone, so its own draw of mismatch differs from the read's.
-    # The read's draw is written over it and read back before each search, since reset undoes alter.
+    # The search deck holds one amplifier alone, so its own draw of mismatch differs from the read's.
+    # The draw of the scored column's amplifier is written over it and read back before each search,
+    # since reset undoes alter.
     spice = Ngspice(search_deck, folder, folder / "search.log", probe)
+    offsets = {}
     try:
         spice.run(*start)
-        write_drawn(spice, devices, drawn)
-        offset_one = search_offset(spice, vdd, one)
-        spice.run("alterparam stored=0", "reset")
-        write_drawn(spice, devices, drawn)
-        offset_zero = search_offset(spice, vdd, zero)
+        for stored in (True, False):
+            if not stored:
+                spice.run("alterparam stored=0", "reset")
+            write_drawn(spice, "xcol", devices, drawn[stored])
+            offsets[stored] = search_offset(spice, vdd, reads[stored])
     finally:
         spice.close()
 
-    margin_one, margin_zero = margins(one["split"], zero["split"], offset_one, offset_zero)
+    margin_one, margin_zero = margins(reads[True]["split"], reads[False]["split"], offsets[True], offsets[False])
     return [("margin_one_mv", margin_one), ("margin_zero_mv", margin_zero),
-            ("split_one_mv", one["split"]), ("split_zero_mv", zero["split"]),
-            ("offset_one_mv", offset_one), ("offset_zero_mv", offset_zero)]
+            ("split_one_mv", reads[True]["split"]), ("split_zero_mv", reads[False]["split"]),
+            ("offset_one_mv", offsets[True]), ("offset_zero_mv", offsets[False])]
 
 
 def main():

@@ -19,8 +19,10 @@ spec.loader.exec_module(sense)
 
 VDD = 1.2
 NS = 1e-9
-DEVICES = [("xcol.x2", "sg13_lv_nmos"), ("xcol.x21", "sg13_lv_pmos")]
-READ_DRAW = {name: 1.0 + index for index, name in enumerate(sense.drawn_names(DEVICES))}
+DEVICES = [("x2", "sg13_lv_nmos"), ("x21", "sg13_lv_pmos")]
+READ_DRAW = {name: 1.0 + index for index, name in enumerate(
+    sense.drawn_names("xdut.xcol0", DEVICES) + sense.drawn_names("xdut.xcol1", DEVICES))}
+ONE, ZERO = sense.COLUMNS[True], sense.COLUMNS[False]
 
 
 # HELPERS
@@ -29,28 +31,53 @@ def ramp(time, start, stop, low, high):
     return np.interp(time, [start, stop], [low, high])
 
 
-def read_wave(line_drop, cell_drop, q_start, q_end, enable_at=1.0 * NS):
-    """Clock at 0.5 ns, lines falling from 0.8 ns at the given rates in V/ns, enable over 0.1 ns."""
-    time = np.arange(0, 3001) * 1e-12
-    falling = np.clip(time - 0.8 * NS, 0, None) / NS
+def clock(time, edges=(1.0, 21.0), falls=(11.0,)):
+    """Rising edges at `edges` and falling edges at `falls`, in ns, each 50 ps long."""
+    level = np.zeros_like(time)
+    for edge in edges:
+        level = level + ramp(time, edge * NS, edge * NS + 0.05 * NS, 0, VDD)
+    for fall in falls:
+        level = level - ramp(time, fall * NS, fall * NS + 0.05 * NS, 0, VDD)
+    return level
+
+
+def column_wave(time, column, line_drop, cell_drop, q_levels):
+    """Bitlines of one column falling from 22.3 ns at the given rates in V/ns; Q at q_levels from the
+    start, from 3 ns (the read of row 6) and from 23 ns (the scored read)."""
+    falling = np.clip(time - 22.3 * NS, 0, None) / NS
+    start, middle, end = q_levels
+    prefix = f"v(xdut.xcol{column}"
     return {
-        "time": time,
-        "v(vdd)": np.full_like(time, VDD),
-        "v(clk)": ramp(time, 0.5 * NS, 0.55 * NS, 0, VDD),
-        "v(sae)": ramp(time, enable_at, enable_at + 0.1 * NS, 0, VDD),
-        "v(xcol.bl)": VDD - line_drop * falling,
-        "v(xcol.blb)": VDD - cell_drop * falling,
-        "v(q)": ramp(time, 2.0 * NS, 2.1 * NS, q_start, q_end),
-        "v(xcol.xsa.set_n)": np.full_like(time, VDD),
-        "v(xcol.xsa.reset_n)": np.full_like(time, VDD),
+        f"{prefix}.bl)": VDD - line_drop * falling,
+        f"{prefix}.blb)": VDD - cell_drop * falling,
+        f"v(q{column})": ramp(time, 3.0 * NS, 3.1 * NS, start, middle) + ramp(time, 23.0 * NS, 23.1 * NS, 0, end - middle),
+        f"{prefix}.xsa.set_n)": np.full_like(time, VDD),
+        f"{prefix}.xsa.reset_n)": np.full_like(time, VDD),
     }
 
 
-def cells(time, stored):
-    """Cell nodes of a read, row 5 at the stored data and the other rows at its complement."""
+def cells(time, stored, column):
+    """Cell nodes of a column, row 5 at the stored data and the other rows at its complement."""
     level = VDD if stored else 0.0
-    wave = {f"v(xcol.xc{row}.q)": np.full_like(time, level if row == 5 else VDD - level) for row in range(16)}
-    wave["v(xcol.xc5.qb)"] = np.full_like(time, VDD - level)
+    prefix = f"v(xdut.xcol{column}"
+    wave = {f"{prefix}.xc{row}.q)": np.full_like(time, level if row == 5 else VDD - level) for row in range(16)}
+    wave[f"{prefix}.xc5.qb)"] = np.full_like(time, VDD - level)
+    return wave
+
+
+def read_wave(one=(0.2, 0.6, (VDD, 0.0, VDD)), zero=(0.6, 0.0, (0.0, VDD, 0.0)), enable_at=22.5 * NS,
+              stop=27.0 * NS):
+    """The whole read: the read of row 6 at 1 ns and the scored read at 21 ns, sense enable high from
+    2.5 to 5 ns and rising over 0.1 ns at enable_at."""
+    time = np.arange(0, round(stop / 10e-12) + 1) * 10e-12
+    wave = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(clk)": clock(time),
+            "v(mark)": ramp(time, 21.0 * NS, 21.1 * NS, 0, 1),
+            "v(xdut.sae)": ramp(time, 2.5 * NS, 2.6 * NS, 0, VDD) - ramp(time, 5.0 * NS, 5.1 * NS, 0, VDD)
+            + ramp(time, enable_at, enable_at + 0.1 * NS, 0, VDD)}
+    for stored, (line_drop, cell_drop, levels) in ((True, one), (False, zero)):
+        column = sense.COLUMNS[stored]
+        wave.update(column_wave(time, column, line_drop, cell_drop, levels))
+        wave.update(cells(time, stored, column))
     return wave
 
 
@@ -131,107 +158,151 @@ def test_crossing_interpolates_and_keeps_direction():
 # READS
 
 def test_read_of_a_one():
-    # at 1.05 ns the lines have fallen for 0.25 ns: BL by 50 mV, BLB by 150 mV
-    read = sense.measure_read(read_wave(0.2, 0.6, 0.0, VDD), VDD, stored=True)
+    # at 22.55 ns the lines have fallen for 0.25 ns: BL by 50 mV, BLB by 150 mV
+    read = sense.measure_read(read_wave(), VDD, stored=True, column=ONE)
     assert read["split"] == pytest.approx(0.100, abs=1e-6)
     assert read["common_mode"] == pytest.approx(VDD - 0.100, abs=1e-6)
-    assert read["rise"] == pytest.approx(0.06 * NS, rel=1e-3)
+    assert read["rise"] == pytest.approx(0.06e-9, abs=1e-13)
 
 
 def test_read_of_a_zero():
-    read = sense.measure_read(read_wave(0.6, 0.0, VDD, 0.0), VDD, stored=False)
+    read = sense.measure_read(read_wave(), VDD, stored=False, column=ZERO)
     assert read["split"] == pytest.approx(0.150, abs=1e-6)
+    assert read["common_mode"] == pytest.approx(VDD - 0.075, abs=1e-6)
 
 
-def test_split_takes_the_enable_crossing():
-    early = sense.measure_read(read_wave(0.2, 0.6, 0.0, VDD), VDD, stored=True)
-    late = sense.measure_read(read_wave(0.2, 0.6, 0.0, VDD, enable_at=1.25 * NS), VDD, stored=True)
+def test_each_column_is_read_from_its_own_lines():
+    wave = read_wave(one=(0.1, 0.5, (VDD, 0.0, VDD)), zero=(0.5, 0.1, (0.0, VDD, 0.0)))
+    assert sense.measure_read(wave, VDD, True, ONE)["split"] == pytest.approx(0.100, abs=1e-6)
+    assert sense.measure_read(wave, VDD, False, ZERO)["split"] == pytest.approx(0.100, abs=1e-6)
+    # column 1 holds a zero, so as a one its split is negative
+    assert sense.measure_read(read_wave(zero=(0.6, 0.0, (VDD, 0.0, VDD))), VDD, True, ZERO)["split"] \
+        == pytest.approx(-0.150, abs=1e-6)
+
+
+def test_split_takes_the_scored_enable_crossing():
+    early = sense.measure_read(read_wave(), VDD, stored=True, column=ONE)
+    late = sense.measure_read(read_wave(enable_at=22.75 * NS), VDD, stored=True, column=ONE)
     assert late["split"] - early["split"] == pytest.approx(0.4 * 0.25, abs=1e-6)
 
 
 def test_swapped_lines_give_a_negative_split():
-    read = sense.measure_read(read_wave(0.6, 0.2, 0.0, VDD), VDD, stored=True)
+    read = sense.measure_read(read_wave(one=(0.6, 0.2, (VDD, 0.0, VDD))), VDD, stored=True, column=ONE)
     assert read["split"] == pytest.approx(-0.100, abs=1e-6)
 
 
-@pytest.mark.parametrize("q_start, q_end, stored", [(0.0, 0.0, True), (VDD, VDD, False), (0.0, 0.6, True)])
-def test_wrong_output_fails(q_start, q_end, stored):
-    with pytest.raises(sense.BenchError, match="Q ended"):
-        sense.measure_read(read_wave(0.2, 0.6, q_start, q_end), VDD, stored=stored)
+@pytest.mark.parametrize("levels, message", [((VDD, 0.0, 0.0), "Q0 ended at 0.000 V, not high"),
+                                             ((0.0, 0.0, VDD), "Q0 started at 0.000 V, not high"),
+                                             ((VDD, VDD, VDD), "Q0 was at 1.200 V, not low, at the scored edge")])
+def test_wrong_output_of_a_one_fails(levels, message):
+    with pytest.raises(sense.BenchError, match=message):
+        sense.measure_read(read_wave(one=(0.2, 0.6, levels)), VDD, stored=True, column=ONE)
+
+
+@pytest.mark.parametrize("levels, message", [((0.0, VDD, VDD), "Q1 ended at 1.200 V, not low"),
+                                             ((VDD, VDD, 0.0), "Q1 started at 1.200 V, not low"),
+                                             ((0.0, 0.0, 0.0), "Q1 was at 0.000 V, not high, at the scored edge")])
+def test_wrong_output_of_a_zero_fails(levels, message):
+    with pytest.raises(sense.BenchError, match=message):
+        sense.measure_read(read_wave(zero=(0.6, 0.0, levels)), VDD, stored=False, column=ZERO)
 
 
 def test_wrong_output_names_the_split_and_latch():
-    wave = read_wave(0.2, 0.6, 0.0, 0.0)
-    wave["v(xcol.xsa.set_n)"] = ramp(wave["time"], 1.1 * NS, 1.3 * NS, VDD, 0.7)
+    wave = read_wave(one=(0.2, 0.6, (VDD, 0.0, 0.0)))
+    wave["v(xdut.xcol0.xsa.set_n)"] = ramp(wave["time"], 22.7 * NS, 22.8 * NS, VDD, 0.7)
     with pytest.raises(sense.BenchError, match=r"\+100.0 mV, then SET_N fell to 0.700 V and RESET_N to 1.200 V"):
-        sense.measure_read(wave, VDD, stored=True)
-
-
-def test_output_that_starts_right_proves_nothing():
-    with pytest.raises(sense.BenchError, match="Q started"):
-        sense.measure_read(read_wave(0.2, 0.6, VDD, VDD), VDD, stored=True)
+        sense.measure_read(wave, VDD, stored=True, column=ONE)
 
 
 def test_read_without_enable_fails():
-    wave = read_wave(0.2, 0.6, 0.0, VDD)
-    wave["v(sae)"] = np.zeros_like(wave["time"])
+    wave = read_wave(enable_at=30 * NS)
     with pytest.raises(sense.BenchError, match="never fired"):
-        sense.measure_read(wave, VDD, stored=True)
+        sense.measure_read(wave, VDD, stored=True, column=ONE)
 
 
-def test_enable_before_the_clock_fails():
-    wave = read_wave(0.2, 0.6, 0.0, VDD, enable_at=0.2 * NS)
-    with pytest.raises(sense.BenchError, match="before the clock"):
-        sense.measure_read(wave, VDD, stored=True)
+def test_enable_high_at_the_scored_edge_fails():
+    wave = read_wave()
+    wave["v(xdut.sae)"] = wave["v(xdut.sae)"] + ramp(wave["time"], 5.0 * NS, 5.1 * NS, 0, VDD)
+    with pytest.raises(sense.BenchError, match="did not fire and fall in the cycle before"):
+        sense.measure_read(wave, VDD, stored=True, column=ONE)
+
+
+def test_first_read_without_enable_fails():
+    wave = read_wave()
+    wave["v(xdut.sae)"] = ramp(wave["time"], 22.5 * NS, 22.6 * NS, 0, VDD)
+    with pytest.raises(sense.BenchError, match="did not fire and fall in the cycle before"):
+        sense.measure_read(wave, VDD, stored=True, column=ONE)
+
+
+@pytest.mark.parametrize("edges, falls", [((21.0,), ()), ((1.0, 7.0, 21.0), (6.0, 11.0))])
+def test_wrong_clock_fails(edges, falls):
+    wave = read_wave()
+    wave["v(clk)"] = clock(wave["time"], edges, falls)
+    with pytest.raises(sense.BenchError, match=f"rose {len(edges)} times, not 2"):
+        sense.measure_read(wave, VDD, stored=True, column=ONE)
+
+
+def test_low_mark_fails():
+    wave = read_wave()
+    wave["v(mark)"] = np.zeros_like(wave["time"])
+    with pytest.raises(sense.BenchError, match="mark was low"):
+        sense.measure_read(wave, VDD, stored=True, column=ONE)
 
 
 def test_wrong_supply_fails():
     with pytest.raises(sense.BenchError, match="supply"):
-        sense.measure_read(read_wave(0.2, 0.6, 0.0, VDD), 1.08, stored=True)
+        sense.measure_read(read_wave(), 1.08, stored=True, column=ONE)
 
 
 def test_simulated_read_excerpt():
-    wave = sense.read_wrdata(CASES / "sense_read_one.txt")
-    assert len(wave["time"]) == 28
-    read = sense.measure_read(wave, 1.08, stored=True)
-    assert read["split"] == pytest.approx(0.03837, abs=1e-5)
-    assert read["common_mode"] == pytest.approx(0.7626, abs=1e-4)
+    # rows of a simulated read at tt without mismatch, thinned to the edges and the scored enable
+    wave = sense.read_wrdata(CASES / "sense_read_macro.txt")
+    one = sense.measure_read(wave, VDD, stored=True, column=ONE)
+    zero = sense.measure_read(wave, VDD, stored=False, column=ZERO)
+    assert one["split"] == pytest.approx(0.13851, abs=1e-5)
+    assert zero["split"] == pytest.approx(0.17601, abs=1e-5)
+    assert one["common_mode"] == pytest.approx(0.9737, abs=1e-4)
+    for stored, column in sense.COLUMNS.items():
+        sense.check_stored(wave, VDD, stored, column)
 
 
 # STORED DATA
 
 @pytest.mark.parametrize("stored", [True, False])
-def test_stored_data_of_each_read(stored):
-    time = np.arange(0, 11) * 1e-10
-    sense.check_stored(cells(time, stored), VDD, stored)
+def test_stored_data_of_each_column(stored):
+    wave = read_wave()
+    sense.check_stored(wave, VDD, stored, sense.COLUMNS[stored])
 
 
 @pytest.mark.parametrize("stored", [True, False])
-def test_stored_data_of_the_other_read_fails(stored):
-    time = np.arange(0, 11) * 1e-10
-    with pytest.raises(sense.BenchError, match=r"v\(xcol.xc5.qb\) started at"):
-        sense.check_stored(cells(time, not stored), VDD, stored)
+def test_stored_data_of_the_other_polarity_fails(stored):
+    wave = read_wave()
+    column = sense.COLUMNS[not stored]
+    with pytest.raises(sense.BenchError, match=re.escape(f"v(xdut.xcol{column}.xc5.qb) started at")):
+        sense.check_stored(wave, VDD, stored, column)
 
 
-@pytest.mark.parametrize("name, offset, fails", [("v(xcol.xc12.q)", 0.005, False), ("v(xcol.xc12.q)", 0.02, True),
-                                                ("v(xcol.xc5.q)", -0.005, False), ("v(xcol.xc5.q)", -0.02, True)])
+@pytest.mark.parametrize("name, offset, fails", [("v(xdut.xcol0.xc12.q)", -0.005, False),
+                                                ("v(xdut.xcol0.xc12.q)", -0.02, True),
+                                                ("v(xdut.xcol0.xc5.q)", -0.005, False),
+                                                ("v(xdut.xcol0.xc5.q)", -0.02, True)])
 def test_stored_data_of_one_node(name, offset, fails):
-    wave = cells(np.arange(0, 11) * 1e-10, stored=True)
+    wave = read_wave()
     wave[name] = wave[name] + offset
     if fails:
         with pytest.raises(sense.BenchError, match=re.escape(name) + " started at"):
-            sense.check_stored(wave, VDD, stored=True)
+            sense.check_stored(wave, VDD, stored=True, column=ONE)
     else:
-        sense.check_stored(wave, VDD, stored=True)
+        sense.check_stored(wave, VDD, stored=True, column=ONE)
 
 
 def test_stored_data_is_judged_at_the_start():
-    wave = cells(np.arange(0, 11) * 1e-10, stored=False)
-    wave["v(xcol.xc5.q)"][1:] = VDD
-    sense.check_stored(wave, VDD, stored=False)
-    wave["v(xcol.xc5.q)"][0] = VDD
-    with pytest.raises(sense.BenchError, match="read of a zero"):
-        sense.check_stored(wave, VDD, stored=False)
+    wave = read_wave()
+    wave["v(xdut.xcol1.xc5.q)"][1:] = VDD
+    sense.check_stored(wave, VDD, stored=False, column=ZERO)
+    wave["v(xdut.xcol1.xc5.q)"][0] = VDD
+    with pytest.raises(sense.BenchError, match="read of a zero in column 1"):
+        sense.check_stored(wave, VDD, stored=False, column=ZERO)
 
 
 # SEARCH DECISIONS
@@ -263,21 +334,22 @@ def test_decision_without_enable_fails():
 # SIMULATOR OUTPUT
 
 def test_wrdata_columns():
-    wave = sense.read_wrdata(CASES / "sense_read_one.txt")
+    wave = sense.read_wrdata(CASES / "sense_read_macro.txt")
     assert set(wave) == {"time", *sense.VECTORS}
-    assert wave["v(vdd)"][0] == pytest.approx(1.08)
+    assert wave["v(vdd)"][0] == pytest.approx(VDD)
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda lines: lines[:1], "no waveform"),
-    (lambda lines: [lines[0].replace("v(xcol.blb)", "v(xcol.blx)")] + lines[1:], "lacks v\\(xcol.blb\\)"),
+    (lambda lines: [lines[0].replace("v(xdut.xcol0.blb)", "v(xdut.xcol0.blx)")] + lines[1:],
+     "lacks v\\(xdut.xcol0.blb\\)"),
     (lambda lines: lines[:5] + [lines[5].replace("e-", "x-", 1)] + lines[6:], "line 6"),
     (lambda lines: lines[:5] + [lines[5].rsplit(None, 1)[0]] + lines[6:], "line 6"),
     (lambda lines: lines[:5] + [lines[5].replace(lines[5].split()[3], "nan")] + lines[6:], "line 6"),
     (lambda lines: [lines[0], lines[2], lines[1]] + lines[3:], "backwards"),
 ])
 def test_garbled_wrdata_fails(tmp_path, change, message):
-    lines = (CASES / "sense_read_one.txt").read_text().splitlines()
+    lines = (CASES / "sense_read_macro.txt").read_text().splitlines()
     path = tmp_path / "read.txt"
     path.write_text("\n".join(change(lines)) + "\n")
     with pytest.raises(sense.BenchError, match=message):
@@ -289,43 +361,7 @@ def test_missing_wrdata_fails(tmp_path):
         sense.read_wrdata(tmp_path / "absent.txt")
 
 
-# LOADS
-
-CELLS = """
-.subckt sense_amp BL BLB SAE Q VDD VSS
-XTAIL TAIL SAE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
-XIN MID BL TAIL VSS sg13_lv_nmos w=2u l=1u
-XPRE SET_N SAE VDD VDD sg13_lv_pmos w=0.3u
-+ l=0.13u $ precharge
-.ends
-"""
-
-
-def test_load_without_cell_fails():
-    with pytest.raises(sense.BenchError, match="bitcell"):
-        sense.load_devices(sense.read_subcircuits(CELLS))
-
-
-def test_load_devices_of_one_net(monkeypatch):
-    monkeypatch.setattr(sense, "LOADS", (("SAE", "sense_amp", "SAE"),))
-    lines = sense.load_devices(sense.read_subcircuits(CELLS), copies=15).splitlines()
-    assert lines == ["XLSAE_XTAIL 0 SAE 0 0 sg13_lv_nmos w=45u l=0.13u ng=30",
-                     "XLSAE_XPRE VDD SAE VDD VDD sg13_lv_pmos w=4.5u l=0.13u ng=15"]
-
-
-def test_load_without_gate_fails(monkeypatch):
-    monkeypatch.setattr(sense, "LOADS", (("BLB", "sense_amp", "BLB"),))
-    with pytest.raises(sense.BenchError, match="no gate"):
-        sense.load_devices(sense.read_subcircuits(CELLS))
-
-
-def test_load_devices_of_the_project_cells():
-    text = "".join((ROOT / "cells" / f"{cell}.spice").read_text()
-                   for cell in ("bitcell", "sense_amp", "precharge_write", "wl_driver"))
-    lines = sense.load_devices(sense.read_subcircuits(text)).splitlines()
-    nets = {line.split()[2] for line in lines}
-    assert nets == {net for net, _, _ in sense.LOADS}
-
+# NETLISTS
 
 @pytest.mark.parametrize("text, value", [("2.5u", 2.5e-6), ("0.13u", 0.13e-6), ("3meg", 3e6),
                                          ("1e-6", 1e-6), ("15f", 15e-15), ("2", 2.0)])
@@ -350,7 +386,7 @@ def test_extracted_amplifier():
     assert "Cw0 bl VSS 1.5e-16" in lines
     assert "Cw3 blb VSS 4e-15" in lines
     assert ports == ["SAE", "Q", "VDD", "VSS"]
-    assert devices == [("xcol.x1", "sg13_lv_nmos"), ("xcol.x2", "sg13_lv_nmos"), ("xcol.x3", "sg13_lv_pmos")]
+    assert devices == [("x1", "sg13_lv_nmos"), ("x2", "sg13_lv_nmos"), ("x3", "sg13_lv_pmos")]
 
 
 @pytest.mark.parametrize("change, message", [
@@ -372,8 +408,8 @@ def test_schematic_amplifier():
     assert "XSA bl blb SAE Q VDD VSS sense_amp" in subcircuit.splitlines()
     assert ports == ["SAE", "Q", "VDD", "VSS"]
     assert len(devices) == 21
-    assert ("xcol.xsa.xin_ref", "sg13_lv_nmos") in devices
-    assert ("xcol.xsa.xpl_set", "sg13_lv_pmos") in devices
+    assert ("xsa.xin_ref", "sg13_lv_nmos") in devices
+    assert ("xsa.xpl_set", "sg13_lv_pmos") in devices
 
 
 @pytest.mark.parametrize("netlist, instance, latch", [
@@ -393,9 +429,11 @@ def test_search_deck(tmp_path, netlist, instance, latch):
 
 
 def test_drawn_names():
-    assert sense.drawn_names([("xcol.x2", "sg13_lv_nmos")]) == [
+    assert sense.drawn_names("xcol", [("x2", "sg13_lv_nmos")]) == [
         "@n.xcol.x2.nsg13_lv_nmos[w]", "@n.xcol.x2.nsg13_lv_nmos[l]",
         "@n.xcol.x2.nsg13_lv_nmos[delvto]", "@n.xcol.x2.nsg13_lv_nmos[factuo]"]
+    assert sense.drawn_names("xdut.xcol1", [("xsa.xin_ref", "sg13_lv_nmos")])[2] == \
+        "@n.xdut.xcol1.xsa.xin_ref.nsg13_lv_nmos[delvto]"
 
 
 class PrintingSpice:
@@ -406,59 +444,68 @@ class PrintingSpice:
         return self.printed
 
 
-def test_drawn_values_are_read():
-    printed = [f"{name} = {index + 1}.5e-03" for index, name in enumerate(sense.drawn_names(DEVICES[:1]))]
-    values = sense.read_drawn(PrintingSpice(["ngspice 12 -> print", *printed]), DEVICES[:1])
-    assert list(values.values()) == pytest.approx([1.5e-3, 2.5e-3, 3.5e-3, 4.5e-3])
+def test_drawn_values_are_read_in_order():
+    names = sense.drawn_names("xdut.xcol0", DEVICES[:1])
+    printed = [f"{name} = {index + 1}.5e-03" for index, name in enumerate(names)]
+    values = sense.read_drawn(PrintingSpice(["ngspice 12 -> print", *reversed(printed)]), "xdut.xcol0", DEVICES[:1])
+    assert values == pytest.approx([1.5e-3, 2.5e-3, 3.5e-3, 4.5e-3])
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: lines[:-1], "no value of @n.xcol.x2.nsg13_lv_nmos\\[factuo\\]"),
-    (lambda lines: lines[:1] + [lines[1].replace("e-03", "x-03")] + lines[2:], "printed '@n.xcol.x2"),
+    (lambda lines: lines[:-1], "no value of @n.xdut.xcol0.x2.nsg13_lv_nmos\\[factuo\\]"),
+    (lambda lines: lines[:1] + [lines[1].replace("e-03", "x-03")] + lines[2:], "printed '@n.xdut.xcol0.x2"),
     (lambda lines: [], "no value"),
 ])
 def test_garbled_drawn_values_fail(change, message):
-    printed = [f"{name} = {index + 1}.5e-03" for index, name in enumerate(sense.drawn_names(DEVICES[:1]))]
+    names = sense.drawn_names("xdut.xcol0", DEVICES[:1])
+    printed = [f"{name} = {index + 1}.5e-03" for index, name in enumerate(names)]
     with pytest.raises(sense.BenchError, match=message):
-        sense.read_drawn(PrintingSpice(change(printed)), DEVICES[:1])
+        sense.read_drawn(PrintingSpice(change(printed)), "xdut.xcol0", DEVICES[:1])
+
+
+def test_drawn_values_of_another_column_are_not_taken():
+    printed = [f"{name} = 1.0" for name in sense.drawn_names("xdut.xcol1", DEVICES[:1])]
+    with pytest.raises(sense.BenchError, match="no value of @n.xdut.xcol0"):
+        sense.read_drawn(PrintingSpice(printed), "xdut.xcol0", DEVICES[:1])
 
 
 # WHOLE BENCH ON A MODEL OF THE SIMULATOR
 
-class FakeSpice:
-    """Serves the reads of read_wave from the read deck. The search deck is a comparator with a threshold
-    per stored value, 50 mV higher unless it holds the read's mismatch draw, which reset undoes."""
+SEARCH_NAMES = sense.drawn_names("xcol", DEVICES)
 
-    def __init__(self, thresholds, wrong_read=False, redraw=False, deaf=False, stale=False, zero_file=None):
-        self.thresholds, self.wrong_read = thresholds, wrong_read
-        self.redraw, self.deaf = redraw, deaf  # read draw changes between reads; search ignores alter
-        self.stale, self.zero_file = stale, zero_file  # read deck ignores VSTORED; read of a zero from a file
-        self.decks, self.sources, self.common_modes, self.enables, self.untils = [], {}, [], [], []
-        self.commands = []
+
+class FakeSpice:
+    """Serves read_wave from the read deck. The search deck is a comparator with a threshold per stored
+    value, 50 mV higher unless it holds the draw of that polarity's scored column, which reset undoes."""
+
+    def __init__(self, thresholds, wrong_read=None, deaf=False, swapped_data=False, read_file=None):
+        self.thresholds, self.wrong_read, self.deaf = thresholds, wrong_read, deaf
+        self.swapped_data, self.read_file = swapped_data, read_file
+        self.decks, self.sources, self.common_modes, self.enables = [], {}, [], []
+        self.untils, self.max_steps, self.commands = [], [], []
 
     def open(self, deck):
         self.decks.append(Path(deck).name)
         self.searching = Path(deck).name == "sense_search.sp"
         self.stored = True
-        self.drawn = {name: 2 * value if self.searching else value for name, value in READ_DRAW.items()}
+        if self.searching:
+            self.drawn = {name: 100.0 + index for index, name in enumerate(SEARCH_NAMES)}
+        else:
+            self.drawn = dict(READ_DRAW)
         return self
 
     def run(self, *commands):
         output = []
         for command in commands:
             self.commands.append((self.decks[-1], command))
-            if command == "alter vstored dc = 0" and not self.searching:
-                self.stored = self.stale
-                if self.redraw:
-                    self.drawn = {name: 3 * value for name, value in self.drawn.items()}
-            elif command == "alterparam stored=0":
+            if command == "alterparam stored=0":
                 self.stored = False
             elif command == "reset":
                 stored = self.stored
                 self.open(self.decks.pop())
                 self.stored = stored
             elif command.startswith("print "):
-                output += [f"{name} = {self.drawn[name]:.10e}" for name in command.split()[1:]]
+                output += [f"{name} = {self.drawn[name]:.10e}" for name in command.split()[1:] if name in self.drawn]
             elif match := re.fullmatch(r"alter (@n\S+) = (\S+)", command):
                 if not self.deaf:
                     self.drawn[match[1]] = float(match[2])
@@ -468,19 +515,27 @@ class FakeSpice:
                 self.sources[match[1]] = float(match[2])
         return output
 
-    def transient(self, step, stop, name, vectors=sense.VECTORS, until=None):
+    def transient(self, step, stop, name, vectors=sense.VECTORS, until=None, max_step=None):
         self.untils.append(until)
+        self.max_steps.append(max_step)
         if not self.searching:
-            assert vectors == (*sense.VECTORS, *sense.CELL_VECTORS)
-            if self.stored:
-                wave = read_wave(0.2, 0.6, 0.0, 0.0 if self.wrong_read == "one" else VDD)
-            elif self.zero_file:
-                return sense.read_wrdata(self.zero_file, names=vectors)
-            else:
-                wave = read_wave(0.6, 0.0, VDD, VDD if self.wrong_read == "zero" else 0.0)
-            return {**wave, **cells(wave["time"], self.stored)}
+            assert vectors == sense.VECTORS
+            if self.read_file:
+                return sense.read_wrdata(self.read_file, names=vectors)
+            one, zero = (0.2, 0.6, (VDD, 0.0, VDD)), (0.6, 0.0, (0.0, VDD, 0.0))
+            if self.wrong_read == "one":
+                one = (0.2, 0.6, (VDD, 0.0, 0.0))
+            if self.wrong_read == "zero":
+                zero = (0.6, 0.0, (0.0, VDD, VDD))
+            wave = read_wave(one, zero)
+            if self.swapped_data:
+                wave.update(cells(wave["time"], False, ONE))
+            return wave
         self.common_modes.append((self.sources["vfbl"] + self.sources["vfblb"]) / 2)
-        threshold = self.thresholds[self.stored] + (0 if self.drawn == READ_DRAW else 0.05)
+        column = sense.COLUMNS[self.stored]
+        expected = [READ_DRAW[name] for name in sense.drawn_names(f"xdut.xcol{column}", DEVICES)]
+        held = [self.drawn[name] for name in SEARCH_NAMES]
+        threshold = self.thresholds[self.stored] + (0 if held == expected else 0.05)
         one = self.sources["vfbl"] - self.sources["vfblb"] > threshold
         return search_wave(0.0 if one else VDD, VDD if one else 0.0, VDD if one else 0.0)
 
@@ -508,7 +563,7 @@ def test_bench_figures(tmp_path, monkeypatch, threshold_one, threshold_zero):
     assert figures["margin_one_mv"] == pytest.approx(0.100 - threshold_one, abs=resolution)
     assert figures["margin_zero_mv"] == pytest.approx(0.150 + threshold_zero, abs=resolution)
 
-    # each search sits at its own read's common mode and ramps the enable at its slope
+    # each search sits at its own column's common mode and ramps the enable at the read's slope
     steps = sense.SEARCH_STEPS
     assert spice.common_modes[:steps] == pytest.approx([VDD - 0.100] * steps, abs=1e-6)
     assert spice.common_modes[steps:] == pytest.approx([VDD - 0.075] * steps, abs=1e-6)
@@ -516,21 +571,16 @@ def test_bench_figures(tmp_path, monkeypatch, threshold_one, threshold_zero):
     assert all("2e-10 0 3e-10 1.2 " in enable for enable in spice.enables)
     assert spice.decks == ["sense.sp", "sense_search.sp"]
 
-    # reads end once Q has passed 90 % of its swing the right way after the clock, searches run to the end
-    reads = ["v(clk) > 0.6 when v(q) > 1.08", "v(clk) > 0.6 when v(q) < 0.12"]
-    assert spice.untils == reads + [None] * 2 * steps
-
-    # both reads come from one parse of the read deck
+    # one read, which ends once both scored Q have passed 90 % of their swing after the scored edge
+    assert spice.untils == ["v(mark) > 0.5 when v(q0) > 1.08 when v(q1) < 0.12"] + [None] * 2 * steps
+    assert spice.max_steps[0] == sense.READ_MAX_STEP
     read_commands = [command for deck, command in spice.commands if deck == "sense.sp"]
-    assert read_commands.count("alter vstored dc = 0") == 1
-    assert not any(command.startswith(("reset", "alterparam")) for command in read_commands)
+    assert not any(command.startswith(("reset", "alterparam", "alter")) for command in read_commands)
 
 
-@pytest.mark.parametrize("change, message", [({"redraw": True}, "changed between the reads"),
-                                             ({"deaf": True}, "in the search, not")])
-def test_bench_fails_without_the_read_draw(tmp_path, monkeypatch, change, message):
-    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, **change))
-    with pytest.raises(sense.BenchError, match=message):
+def test_bench_fails_when_the_search_keeps_its_own_draw(tmp_path, monkeypatch):
+    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, deaf=True))
+    with pytest.raises(sense.BenchError, match="in the search, not"):
         sense.simulate(tmp_path, "header", "netlist", VDD)
 
 
@@ -545,10 +595,11 @@ def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
     assert values["margin_one_mv"] == pytest.approx(93.0, abs=resolution_mv)
     assert values["margin_zero_mv"] == pytest.approx(146.0, abs=resolution_mv)
     assert values["split_one_mv"] == pytest.approx(100.0, abs=0.01)
+    assert values["split_zero_mv"] == pytest.approx(150.0, abs=0.01)
 
 
-@pytest.mark.parametrize("polarity, message", [("one", "Q ended .* in the read of a one"),
-                                              ("zero", "Q ended .* in the read of a zero")])
+@pytest.mark.parametrize("polarity, message", [("one", "Q0 ended .* in the read of a one in column 0"),
+                                              ("zero", "Q1 ended .* in the read of a zero in column 1")])
 def test_bench_fails_on_a_wrong_read(tmp_path, monkeypatch, capsys, polarity, message):
     fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, wrong_read=polarity))
     monkeypatch.setattr(sense, "settings", lambda environment: (tmp_path, "header", "netlist", VDD))
@@ -558,44 +609,45 @@ def test_bench_fails_on_a_wrong_read(tmp_path, monkeypatch, capsys, polarity, me
     assert re.search(message, captured.err)
 
 
-def test_bench_fails_when_the_second_read_keeps_the_first_data(tmp_path, monkeypatch):
-    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, stale=True))
-    message = r"v\(xcol.xc5.qb\) started at 0.000 V, not 1.200 V, in the read of a zero"
+def test_bench_fails_on_the_wrong_stored_data(tmp_path, monkeypatch):
+    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, swapped_data=True))
+    message = r"v\(xdut.xcol0.xc5.qb\) started at 1.200 V, not 0.000 V, in the read of a one in column 0"
     with pytest.raises(sense.BenchError, match=message):
         sense.simulate(tmp_path, "header", "netlist", VDD)
 
 
-def write_zero_read(path, change=lambda lines: lines):
-    wave = read_wave(0.6, 0.0, VDD, 0.0)
-    wave.update(cells(wave["time"], stored=False))
-    names = ["time", *sense.VECTORS, *sense.CELL_VECTORS]
+def write_read(path, change=lambda lines: lines):
+    wave = read_wave()
+    names = ["time", *sense.VECTORS]
     lines = [" ".join(names)] + [" ".join(f"{wave[name][index]:.8e}" for name in names)
                                  for index in range(len(wave["time"]))]
     path.write_text("\n".join(change(lines)) + "\n")
     return path
 
 
-def test_bench_reads_a_zero_from_wrdata(tmp_path, monkeypatch):
-    spice = FakeSpice({True: 0.007, False: -0.004}, zero_file=write_zero_read(tmp_path / "zero.txt"))
+def test_bench_reads_from_wrdata(tmp_path, monkeypatch):
+    spice = FakeSpice({True: 0.007, False: -0.004}, read_file=write_read(tmp_path / "read.txt"))
     fake_bench(monkeypatch, spice)
     figures = dict(sense.simulate(tmp_path, "header", "netlist", VDD))
+    assert figures["split_one_mv"] == pytest.approx(0.100, abs=1e-6)
     assert figures["split_zero_mv"] == pytest.approx(0.150, abs=1e-6)
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda lines: lines[:2], "no waveform"),
-    (lambda lines: [lines[0].replace("v(xcol.xc12.q)", "v(xcol.xc12.x)")] + lines[1:], r"lacks v\(xcol.xc12.q\)"),
+    (lambda lines: [lines[0].replace("v(xdut.xcol1.xc12.q)", "v(xdut.xcol1.xc12.x)")] + lines[1:],
+     r"lacks v\(xdut.xcol1.xc12.q\)"),
     (lambda lines: lines[:900] + [lines[900].replace("e+00", "x+00", 1)] + lines[901:], "line 901"),
 ])
-def test_bench_fails_on_a_garbled_second_read(tmp_path, monkeypatch, change, message):
-    spice = FakeSpice({True: 0.007, False: -0.004}, zero_file=write_zero_read(tmp_path / "zero.txt", change))
+def test_bench_fails_on_a_garbled_read(tmp_path, monkeypatch, change, message):
+    spice = FakeSpice({True: 0.007, False: -0.004}, read_file=write_read(tmp_path / "read.txt", change))
     fake_bench(monkeypatch, spice)
     with pytest.raises(sense.BenchError, match=message):
         sense.simulate(tmp_path, "header", "netlist", VDD)
 
 
-def test_bench_fails_on_a_missing_second_read(tmp_path, monkeypatch):
-    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, zero_file=tmp_path / "absent.txt"))
+def test_bench_fails_on_a_missing_read(tmp_path, monkeypatch):
+    fake_bench(monkeypatch, FakeSpice({True: 0.007, False: -0.004}, read_file=tmp_path / "absent.txt"))
     with pytest.raises(sense.BenchError, match="cannot read"):
         sense.simulate(tmp_path, "header", "netlist", VDD)
 
@@ -658,61 +710,83 @@ def test_session_runs_and_reports_failures(tmp_path):
 
 # READ DECK
 
-def hold_lines(deck):
-    """Held node to the net of its level, from the XH lines of a read deck."""
-    return {fields[1]: fields[2] for fields in map(str.split, deck.splitlines())
-            if fields and fields[0].startswith("XH") and fields[-1] == "hold"}
+host_spec = importlib.util.spec_from_file_location("host", ROOT / "benches" / "host.py")
+host = importlib.util.module_from_spec(host_spec)
+host_spec.loader.exec_module(host)
 
 
-@pytest.mark.parametrize("netlist, cell, latch", [("sense_column.spice", "xcol.xc{}_{}", "xcol.xsa_{}"),
-                                                   ("kit_two_cells.spice", "xcol.xc{}.{}", "xcol.xsa.{}")])
-def test_read_deck_holds_both_polarities(tmp_path, netlist, cell, latch):
+def test_deck_and_bench_agree():
+    assert (host.SENSE_ROW, host.SENSE_WORD) == (sense.ROW, sense.WORD)
+    assert host.SENSE_COLUMNS == {"one": sense.COLUMNS[True], "zero": sense.COLUMNS[False]}
+    assert (host.SENSE_WORD >> sense.COLUMNS[True]) & 1 == 1
+    assert (host.SENSE_WORD >> sense.COLUMNS[False]) & 1 == 0
+    assert tuple(host.sense_saves()) == sense.VECTORS
+    assert sense.TEMPLATE.read_text() == host.sense_deck()
+    # the scored edge lies one period after the read of row 6, inside the read's stop
+    assert host.SENSE_EDGE + host.PERIOD + 3e-9 < sense.READ_STOP
+
+
+def holds(deck):
+    """Held node of every hold source of a read deck."""
+    found = {}
+    for line in deck.splitlines():
+        match = re.fullmatch(r"BH\S+ (\S+) 0 I=1e10\*\(1-u\(time\)\)\*v\((\S+)\)", line)
+        if match:
+            assert match[1] == match[2]
+            found[match[1]] = line
+    return found
+
+
+@pytest.mark.parametrize("netlist, cell, latch, included", [
+    ("sense_column.spice", "xdut.xcol{}.xc{}_{}", "xdut.xcol{}.xsa_{}", False),
+    ("kit_two_cells.spice", "xdut.xcol{}.xc{}.{}", "xdut.xcol{}.xsa.{}", True)])
+def test_read_deck(tmp_path, netlist, cell, latch, included):
     path, probe = sense.write_deck(tmp_path, "/kit/header.spice", CASES / netlist)
     deck = path.read_text()
     lines = deck.splitlines()
-    assert not any(line.lower().startswith((".ic", "alterparam")) for line in lines)
+    assert ".include /kit/header.spice" in lines
+    assert f".include {CASES / netlist}" in lines
+    assert (f".include {sense.COLUMN}" in lines) == included
+    assert f".include {sense.STDCELL}" in lines
+    assert f".include {ROOT}/cells/pirstandbyram.spice" in lines
+    # the control logic is the deck's own stand-in, whose ports carry the top level's nets of sram_ctrl
+    assert not any("build/logic" in line for line in lines)
+    stand_in = next(index for index, line in enumerate(lines) if line.startswith(".subckt sram_ctrl "))
+    ports = (lines[stand_in] + " " + lines[stand_in + 1][1:]).split()[2:]
+    control = next(line for line in (ROOT / "cells" / "pirstandbyram.spice").read_text().splitlines()
+                   if line.startswith("XCTL "))
+    assert ports == control.split()[1:-1]
 
-    # one source sets the polarity, two nets carry the data and its complement
-    assert "VSTORED STORED 0 {stored}" in lines
-    assert ".param stored=1" in lines
-    assert "BDATA DATA 0 V=v(stored)*v(vdd)" in lines
-    assert "BDATA_N DATA_N 0 V=(1-v(stored))*v(vdd)" in lines
-    assert "BHOLD NODE 0 I=1e10*(1-u(time))*(v(NODE)-v(LEVEL))" in lines
+    # the low node of every cell and latch, row 5 at 5555 and every other row at AAAA
+    expected = set()
+    for column in range(16):
+        for row in range(16):
+            one = (0x5555 if row == 5 else 0xAAAA) >> column & 1
+            expected.add(cell.format(column, row, "qb" if one else "q"))
+        expected.add(latch.format(column, "latch_n" if 0x5555 >> column & 1 else "latch"))
+    assert set(holds(deck)) == expected
 
-    expected = {cell.format(5, "q"): "DATA", cell.format(5, "qb"): "DATA_N",
-                latch.format("latch"): "DATA_N", latch.format("latch_n"): "DATA"}
-    for row in set(range(16)) - {5}:
-        expected.update({cell.format(row, "q"): "DATA_N", cell.format(row, "qb"): "DATA"})
-    assert hold_lines(deck) == expected
-
-    # every stored node checked at the start of a read is saved
+    # every vector that the bench reads is saved
     saved = " ".join(line for line in lines if line.startswith((".save", "+ v(")))
-    for vector in (*sense.VECTORS, *sense.CELL_VECTORS):
+    for vector in sense.VECTORS:
         assert probe(vector) in saved.split()
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_hold_sets_each_polarity_and_lets_go(tmp_path):
-    # the deck's own hold, on two 1 pF nodes pulled to 0.6 V through 1 kohm
-    template = sense.TEMPLATE.read_text().splitlines()
-    start = template.index(".subckt hold NODE LEVEL")
-    hold = [line for line in template if line.startswith(("VSTORED", "BDATA"))] + template[start:start + 3]
+def test_hold_sets_the_node_and_lets_go(tmp_path):
+    # the deck's own hold on a 1 pF node pulled to 0.6 V through 1 kohm
+    line = next(iter(holds(sense.TEMPLATE.read_text()).values()))
+    node = line.split()[1]
+    hold = line.replace(node, "a")
     (tmp_path / "hold.sp").write_text("\n".join([
-        "hold", ".param stored=1 vdd=1.2", "VVDD VDD 0 {vdd}", "VMID MID 0 0.6", *hold,
-        "XHA A DATA hold", "CA A 0 1p", "RA A MID 1k", "XHB B DATA_N hold", "CB B 0 1p", "RB B MID 1k",
-        ".end"]) + "\n")
+        "hold", "VMID MID 0 0.6", hold, "CA a 0 1p", "RA a MID 1k", ".end"]) + "\n")
     spice = sense.Ngspice(tmp_path / "hold.sp", tmp_path, tmp_path / "ngspice.log")
     try:
         spice.run("set wr_singlescale", "set wr_vecnames", "set numdgt=8")
-        for setting, stored in ((1, 1.2), (0, 0.0), (1, 1.2)):
-            spice.run(f"alter vstored dc = {setting}")
-            wave = spice.transient(5e-12, 1e-9, "hold.txt", vectors=("v(a)", "v(b)"))
-            assert wave["v(a)"][0] == pytest.approx(stored, abs=1e-3)
-            assert wave["v(b)"][0] == pytest.approx(1.2 - stored, abs=1e-3)
-            # let go at the first step, so each node relaxes to 0.6 V with 1 ns
-            decayed = 0.6 + (stored - 0.6) / np.e
-            assert np.interp(1e-9, wave["time"], wave["v(a)"]) == pytest.approx(decayed, abs=2e-3)
-            assert np.interp(1e-9, wave["time"], wave["v(b)"]) == pytest.approx(1.2 - decayed, abs=2e-3)
+        wave = spice.transient(5e-12, 1e-9, "hold.txt", vectors=("v(a)",))
+        assert wave["v(a)"][0] == pytest.approx(0.0, abs=1e-3)
+        # let go at the first step, so the node rises towards 0.6 V with 1 ns
+        assert np.interp(1e-9, wave["time"], wave["v(a)"]) == pytest.approx(0.6 * (1 - 1 / np.e), abs=2e-3)
     finally:
         spice.close()
 
@@ -722,6 +796,9 @@ def test_hold_sets_each_polarity_and_lets_go(tmp_path):
 @pytest.mark.parametrize("schematic, extracted", [
     (".ic v(xcol.xc5.q)={vdd}", ".ic v(xcol.xc5_q)={vdd}"),
     ("v(xcol.xsa.set_n) v(xcol.bl)", "v(xcol.xsa_set_n) v(xcol.bl)"),
+    ("BH0_5 xdut.xcol0.xc5.qb 0 I=1e10*(1-u(time))*v(xdut.xcol0.xc5.qb)",
+     "BH0_5 xdut.xcol0.xc5_qb 0 I=1e10*(1-u(time))*v(xdut.xcol0.xc5_qb)"),
+    ("v(xdut.xcol15.xsa.latch_n) v(xdut.xcol1.bl) v(xdut.sae)", "v(xdut.xcol15.xsa_latch_n) v(xdut.xcol1.bl) v(xdut.sae)"),
     ("RFBL xcol.bl FBL 1e12", "RFBL xcol.bl FBL 1e12"),
     ("XCOL 0 WL5 column", "XCOL 0 WL5 column"),
 ])
