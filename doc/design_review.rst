@@ -89,9 +89,9 @@ Plan review
    * - DR12
      - The read bench loaded the timing nets with one column.
      - minor
-     - The read bench runs on the whole macro. The sense bench hangs the other columns' gate load on WL,
-       SAE, RREF and PRE_N.
-     - read and sense benches.
+     - The read figures come from the whole macro in the pattern bench, and the sense bench reads
+       through the top level with its sixteen extracted columns.
+     - pattern and sense benches.
    * - DR13
      - The control logic's power share was too low.
      - minor
@@ -236,8 +236,9 @@ of the plan's blocks changed. Figures named here come from the runs in the last 
    * - L12
      - The sense bench included the schematic column directly and drove its inputs from ideal sources.
      - minor
-     - The bench takes the column from the netlist that signoff gives it (the extraction, once drawn) and
-       drives CLK, GO, WE_Q, the address, D, SLP and SLP_N through kit buffers.
+     - The bench takes the column from the netlist that signoff gives it (the extraction, once drawn). It
+       reads through the top level, whose control logic is a stand-in of kit cells driven through a
+       source resistance.
      - sense rows, tests/test_sense.py.
    * - L13
      - Misstated sizes in comments and notes.
@@ -525,6 +526,13 @@ Review of the sense bench and the documented supplies
      - Severity
      - Fix
      - Covered by
+   * - S1
+     - The sense bench read a lone column from its operating point, so its margins were about twice the
+       macro's, and the one at ss_cold missed 30 mV.
+     - serious
+     - The bench reads through the top level after a full access cycle. RREF's driver now lets RREF rise
+       with WL.
+     - ``sense_margin_one``, ``sense_margin_zero``.
    * - S2
      - Reads with VDD 10 % below VDDA, a heavier Q load and columns at their drawn width were allowed or
        left unstated.

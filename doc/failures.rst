@@ -276,3 +276,26 @@ next word instead of the current one. The benches change D at the falling edge a
 d_hold bench now measures the hold time of D at every corner (0.355 ns at ss_cold), the row
 d_hold_time holds it to 0.5 ns, and the datasheet states it. The OpenROAD flow balances the gated clock
 against CLK in its own layout, so its hold slack does not show this.
+
+The sense bench stood apart from the macro
+------------------------------------------
+
+The sense bench read one column from its operating point, with the other fifteen columns as gate-only
+kit devices, without their extracted wire on WL5, RREF, SAE and PRE_N, and without the other wordline
+drivers. In the top level WL5 rises later behind RREF than it did there, so the reference takes a larger
+share of the discharge by SAE, and a clocked read starts from the state that the previous access left.
+Its margins were about twice the macro's. The bench now reads through the top level, row 6 and then row
+5 one period later, and scores the second read in a column holding a one and in one holding a zero.
+
+On that bench the margin for a one at ss_cold was 22.1 mV over 30 samples (mean 97.7, sigma 25.2 mV),
+against 30 mV. RREF led WL by 62 ps and the reference took 54 % of the cell's swing by SAE. We tried
+three drivers for RREF (nominal splits at ss_cold, one and zero):
+
+1. RREF taken from the replica row through its own NAND. RREF rose 180 ps after WL and the split for a
+   zero fell to 78 mV, against 155 mV before (not kept).
+2. The final inverter at 1.5/0.75 um in place of 3/1.5 um: 140 and 132 mV (not kept, a smaller shift
+   than the cold corners' spread of a one asks for).
+3. The final inverter at 1.2/0.6 um: 154 and 119 mV, with RREF 19 ps ahead of WL and the reference at
+   39 % of the cell's swing (kept). Over 29 samples at ss_cold the margins are 59.1 mV for a one and
+   54.4 mV for a zero.
+
