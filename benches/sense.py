@@ -58,6 +58,10 @@ class BenchError(Exception):
     pass
 
 
+class Balanced(BenchError):
+    """The StrongARM was still between its rails at the end of a search run."""
+
+
 def flat_names(text):
     """Inner nets of a column as the extracted netlist names them (xdut.xcol0.xc5.q becomes xdut.xcol0.xc5_q)."""
     return re.sub(r"\b((?:xdut\.)?xcol\d*)\.(x\w+)\.(\w+)", r"\1.\2_\3", text)
@@ -204,8 +208,11 @@ def decision(wave, vdd):
     set_high = level_is(wave["v(xcol.xsa.set_n)"][-1], "high", vdd)
     reset_low = level_is(wave["v(xcol.xsa.reset_n)"][-1], "low", vdd)
     reset_high = level_is(wave["v(xcol.xsa.reset_n)"][-1], "high", vdd)
+    if not (set_low or set_high or reset_low or reset_high):
+        raise Balanced("the sense amplifier did not resolve in a search run")
     if not ((set_low and reset_high) or (set_high and reset_low)):
-        raise BenchError("the sense amplifier did not resolve in a search run")
+        raise BenchError(f"the sense amplifier ended with SET_N at {wave['v(xcol.xsa.set_n)'][-1]:.3f} V and "
+                         f"RESET_N at {wave['v(xcol.xsa.reset_n)'][-1]:.3f} V in a search run")
 
     # Near its threshold the StrongARM resolves late, and the output latch can still lag it when the run
     # ends (seen at ss_cold), so the decision is the StrongARM's own. Reads check Q.
@@ -220,7 +227,12 @@ def bisect(decide, low, high, steps):
     seen_below = seen_above = False
     for _ in range(steps):
         middle = (below + above) / 2
-        if decide(middle):
+        # A latch still balanced 3.5 ns after the enable sits on its threshold, closer than any later step.
+        try:
+            one = decide(middle)
+        except Balanced:
+            return middle
+        if one:
             above, seen_above = middle, True
         else:
             below, seen_below = middle, True

@@ -106,15 +106,12 @@ XPWW3 WWLE WWLEB VDD VDD sg13_lv_pmos w=3u l=0.13u
 XNWW3 WWLE WWLEB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * READ REFERENCE ENABLE, FROM THE BUFFERED WLE SO IT RISES WITH THE ROW
-* The final stage is sized so RREF rises with WL in the top level (19 ps ahead at ss_cold), and the
-* reference takes 39 % of the cell's swing by SAE. At 3 um it led by 62 ps and took 54 %, which left the
-* margin for a one under 30 mV at ss_cold.
 XPRF1 RREFB WLE VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XPRF2 RREFB WEB VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XNRF1 RREFB WLE NRF VSS sg13_lv_nmos w=1.2u l=0.13u
 XNRF2 NRF WEB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XPRF3 RREF RREFB VDD VDD sg13_lv_pmos w=1.2u l=0.13u      $ 32 reference gates across 16 columns, with WL
-XNRF3 RREF RREFB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPRF3 RREF RREFB VDD VDD sg13_lv_pmos w=3u l=0.13u        $ 32 reference gates across 16 columns
+XNRF3 RREF RREFB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * REPLICA WORDLINE, SAME GATE AND DRIVER AS A ROW
 XPRW1 RWLB WLE VDD VDD sg13_lv_pmos w=0.4u l=0.13u

@@ -155,8 +155,8 @@ the order rows read slightly optimistic margins.
 Area
 ~~~~
 
-The drawn column is 11.36 by 98.05 um (1114 um2, signoff/column.toml). Only the column is drawn, so the
-macro's area is an estimate. Sixteen columns take 0.0178 mm2. The control logic's cells take 0.0013 mm2
+The drawn column is 11.36 by 98.25 um (1116 um2, signoff/column.toml). Only the column is drawn, so the
+macro's area is an estimate. Sixteen columns take 0.0179 mm2. The control logic's cells take 0.0013 mm2
 (instance area in the OpenROAD flow of sram_ctrl). The decoder, wordline drivers and access timing hold
 about 580 devices, which we take at 2 um2 each, or 0.0012 mm2. The macro would then take about
 0.020 mm2, with the columns abutting at their drawn width, which is wider than the cell (column_pitch in

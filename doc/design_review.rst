@@ -530,8 +530,8 @@ Review of the sense bench and the documented supplies
      - The sense bench read a lone column from its operating point, so its margins were about twice the
        macro's, and the one at ss_cold missed 30 mV.
      - serious
-     - The bench reads through the top level after a full access cycle. RREF's driver now lets RREF rise
-       with WL.
+     - The bench reads through the top level after a full access cycle. The reference's access devices
+       are 0.3 um long, so it takes 47 % of the cell's swing.
      - ``sense_margin_one``, ``sense_margin_zero``.
    * - S2
      - Reads with VDD 10 % below VDDA, a heavier Q load and columns at their drawn width were allowed or

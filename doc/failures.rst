@@ -288,14 +288,23 @@ Its margins were about twice the macro's. The bench now reads through the top le
 5 one period later, and scores the second read in a column holding a one and in one holding a zero.
 
 On that bench the margin for a one at ss_cold was 22.1 mV over 30 samples (mean 97.7, sigma 25.2 mV),
-against 30 mV. RREF led WL by 62 ps and the reference took 54 % of the cell's swing by SAE. We tried
-three drivers for RREF (nominal splits at ss_cold, one and zero):
+against 30 mV. RREF led WL by 62 ps and the reference took 54 % of the cell's swing by SAE. We tried four
+changes (nominal splits of a one and a zero at ss_cold, extracted column):
 
 1. RREF taken from the replica row through its own NAND. RREF rose 180 ps after WL and the split for a
    zero fell to 78 mV, against 155 mV before (not kept).
-2. The final inverter at 1.5/0.75 um in place of 3/1.5 um: 140 and 132 mV (not kept, a smaller shift
-   than the cold corners' spread of a one asks for).
-3. The final inverter at 1.2/0.6 um: 154 and 119 mV, with RREF 19 ps ahead of WL and the reference at
-   39 % of the cell's swing (kept). Over 29 samples at ss_cold the margins are 59.1 mV for a one and
-   54.4 mV for a zero.
+2. RREF's final inverter at 1.5/0.75 um in place of 3/1.5 um: 140 and 132 mV (not kept).
+3. The same inverter at 1.2/0.6 um: 154 and 119 mV, and over 29 samples at ss_cold margins of 59.1 mV
+   for a one and 54.4 mV for a zero. The slow edge made the reference's start hang on RREF's load, and
+   15 fF more on RREF took the zero's split to 84.6 mV, against 140.4 mV with the 3 um inverter (not
+   kept).
+4. The reference's two access devices at 0.3 um in place of 0.2 um, with the 3/1.5 um inverter: 135.5 and
+   135.5 mV, and 148.3 and 122.9 mV with 15 fF more on RREF (kept).
 
+A balanced latch stopped the search
+-----------------------------------
+
+One ss_cold sample of the sense bench stopped because the StrongARM was still balanced (SET_N 0.57 V,
+RESET_N 0.49 V) 3.5 ns after the enable, at a bisection point 4.69 mV from zero. A latch that has not
+left its balance there sits on its threshold, so the search now takes that point as the offset. A latch
+that ends with both outputs at one rail still fails the run.

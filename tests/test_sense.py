@@ -137,6 +137,28 @@ def test_bisect_fails_outside_range(threshold):
         sense.bisect(comparator(threshold, []), -0.150, 0.150, 12)
 
 
+def test_bisect_stops_on_a_balanced_latch():
+    calls = []
+
+    def decide(difference):
+        calls.append(difference)
+        if abs(difference - 0.0234375) < 1e-9:
+            raise sense.Balanced("the sense amplifier did not resolve in a search run")
+        return difference > 0.024
+
+    assert sense.bisect(decide, -0.150, 0.150, 12) == pytest.approx(0.0234375)
+    assert calls == pytest.approx([0.0, 0.075, 0.0375, 0.01875, 0.028125, 0.0234375])
+
+
+def test_bisect_fails_on_a_balanced_end():
+    def decide(difference):
+        if difference == 0.150:
+            raise sense.Balanced("the sense amplifier did not resolve in a search run")
+        return False
+    with pytest.raises(sense.Balanced):
+        sense.bisect(decide, -0.150, 0.150, 4)
+
+
 def test_bisect_passes_on_decision_failures():
     def decide(difference):
         raise sense.BenchError("the sense amplifier did not resolve in a search run")
@@ -312,10 +334,18 @@ def test_decision_one_and_zero():
     assert sense.decision(search_wave(VDD, 0.0, 0.0), VDD) is False
 
 
-@pytest.mark.parametrize("set_end, reset_end, q_end", [(0.5, 0.7, VDD), (0.0, 0.0, VDD), (VDD, VDD, 0.0)])
-def test_unresolved_decision_fails(set_end, reset_end, q_end):
-    with pytest.raises(sense.BenchError, match="did not resolve"):
+@pytest.mark.parametrize("set_end, reset_end, q_end", [(0.5, 0.7, VDD), (0.57, 0.49, 0.0)])
+def test_balanced_decision(set_end, reset_end, q_end):
+    with pytest.raises(sense.Balanced, match="did not resolve"):
         sense.decision(search_wave(set_end, reset_end, q_end), VDD)
+
+
+@pytest.mark.parametrize("set_end, reset_end, q_end", [(0.0, 0.0, VDD), (VDD, VDD, 0.0), (0.0, 0.6, VDD),
+                                                       (0.6, VDD, 0.0)])
+def test_unresolved_decision_fails(set_end, reset_end, q_end):
+    with pytest.raises(sense.BenchError, match=f"SET_N at {set_end:.3f} V and RESET_N at {reset_end:.3f} V") as caught:
+        sense.decision(search_wave(set_end, reset_end, q_end), VDD)
+    assert not isinstance(caught.value, sense.Balanced)
 
 
 @pytest.mark.parametrize("q_end", [0.0, 0.6, VDD])

@@ -89,7 +89,7 @@ The hold and sense failure probabilities are in the datasheet.
 The drawn column (signoff/column.toml) passes the kit's KLayout DRC with no error and LVS in Magic and
 netgen (158 devices), and its own read bench at all five corners. layout/rules.py finds no LU.b or
 wide-metal spacing violation (worst distance to a substrate tie 11.5 um). Area is reported, not bound:
-the drawn column is 11.36 by 98.05 um (1114 um2), and the macro would take about 0.02 mm2, an estimate
+the drawn column is 11.36 by 98.25 um (1116 um2), and the macro would take about 0.02 mm2, an estimate
 that assumes the columns abut at the drawn width. The top level's wire loads are estimated for columns
 at a 4 um pitch. With the columns abutting at their drawn width these wires are about three times
 longer, and active power at tt then exceeds 200 uW.
