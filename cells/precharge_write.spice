@@ -26,9 +26,10 @@ XNWBL BL GBL VSSC VSS sg13_lv_nmos w=1u l=0.13u          $ pulls a bitline to VS
 XNWBLB BLB GBLB VSSC VSS sg13_lv_nmos w=1u l=0.13u
 
 * READ REFERENCE ON BL
-* Two cell read paths in series, footed on VSSC like the cell. RREF rises ahead of the row, and with the
-* cell's 0.2 um access length the reference took 54 % of the cell's swing by SAE at ss_cold. At 0.3 um
-* it takes 47 %, and the splits of a one and a zero are equal there.
+* Two read paths in series, footed on VSSC like the cell. The access devices are 0.3 um long, against the
+* cell's 0.2 um, because RREF rises about 60 ps ahead of WL (its driver in access_timing). The reference
+* then takes about 47 % of the cell's swing by SAE at ss_cold and 40 to 45 % at the other corners, so a
+* zero has the smaller split except at ss_cold.
 XR1 BL RREF R1 VSS sg13_lv_nmos w=0.15u l=0.3u
 XR2 R1 VDDC R2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XR3 R2 RREF R3 VSS sg13_lv_nmos w=0.15u l=0.3u

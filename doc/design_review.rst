@@ -83,7 +83,8 @@ Plan review
    * - DR11
      - The split was asymmetric and the reference mismatch was left out.
      - minor
-     - The reference is footed on VSSC and built from two cell read paths in series. The sense bench takes
+     - The reference is footed on VSSC and built from two cell read paths in series, with longer access
+       devices. The sense bench takes
        each sample's split from a real read per polarity.
      - ``sense_margin_one`` and ``sense_margin_zero``.
    * - DR12
@@ -527,11 +528,10 @@ Review of the sense bench and the documented supplies
      - Fix
      - Covered by
    * - S1
-     - The sense bench read a lone column from its operating point, so its margins were about twice the
-       macro's, and the one at ss_cold missed 30 mV.
+     - The lone-column sense bench doubled the margins. Read through the top level, a one missed at ss_cold.
      - serious
-     - The bench reads through the top level after a full access cycle. The reference's access devices
-       are 0.3 um long, so it takes 47 % of the cell's swing.
+     - Top-level sense bench, reference access devices at 0.3 um. A zero at sf_cold is tightest, and
+       RREF's load sets it.
      - ``sense_margin_one``, ``sense_margin_zero``.
    * - S2
      - Reads with VDD 10 % below VDDA, a heavier Q load and columns at their drawn width were allowed or

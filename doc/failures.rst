@@ -17,8 +17,8 @@ Longer NMOS leaks more
 On sg13_lv the NMOS off current rises with gate length up to about 0.6 um (0.087 nA at 0.13 um against
 0.67 nA at 0.3 um, 0.3 um wide, ff_hot, 0.6 V drain, 0.35 V reverse body bias). A cell and a weak NMOS
 follower drawn at 0.18 um leaked more than at 0.13 um. The cell's storage and loop-cut NMOS devices and the
-switch NMOS devices are now at 0.13 um. The read access device (XAR) and its copies in the reference stack
-are 0.15 / 0.2 um, because they set the bitline slope for the sense amplifier. PMOS devices behave as
+switch NMOS devices are now at 0.13 um. The read access device (XAR) is 0.15 / 0.2 um, because it sets the
+bitline slope for the sense amplifier, and the reference stack's access devices are 0.15 / 0.3 um. PMOS devices behave as
 expected and the cell pull-ups use 0.4 um.
 
 Cells started metastable in the macro
