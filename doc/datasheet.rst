@@ -233,13 +233,14 @@ mismatch, and it was run at tt, ss_cold and fs_hot only. Its Gaussian tail stays
 down to about 0.22 V at tt and at every swept voltage from 0.2 V at ss_cold. At fs_hot the cells hold
 with margin from 0.3 V, while at 0.2 V 24 of 30 lost their data.
 
-The sense amplifier's worst read is a one at ss_cold. There the split of 151 mV (sigma 19 mV) and the
-offset of 25 mV (sigma 15 mV) leave the mean 5.2 combined sigmas from a wrong read, or 8.5e-8 per read
-of a bit. The model takes split and offset as independent. In this run's samples the sense bench's own
-margin, split less offset per sample, has a sigma of 28 mV against the 24 mV that the two add up to, so
-its mean lies only 4.5 of its own sigmas from zero and the model's figure is optimistic there. The draws
-differ from those of earlier runs, because access_timing gained four devices and every later device of
-the sense deck now takes another draw.
+The sense amplifier's worst read is a zero at sf_cold. There the split of 119.8 mV (sigma 5.0 mV) and
+the offset of 4.8 mV (sigma 28.7 mV) leave the mean 4.3 combined sigmas from a wrong read, or 9.3e-6 per
+read of a bit. A one at ss_cold follows at 4.5e-6, with a split of 131.7 mV (sigma 19.9 mV). The model
+takes split and offset as independent. In this run's samples the bench's own margin for a zero at
+sf_cold has a sigma of 27.7 mV against the 29.1 mV that the two add up to, so the model's figure is
+slightly pessimistic there. The sense bench reads through the top level after a full access cycle, and
+its offset search holds each amplifier at the common mode of its own read. That lies higher for a zero
+than for a one, and there the offset's sigma is wider.
 
 The break-even sleep is under 10 us on fast, hot silicon, where leakage dominates, and 4.3 ms on slow,
 cold silicon. A sensor at 30 frames per second that sleeps for most of each 33 ms frame therefore saves
@@ -277,9 +278,8 @@ Known limits
 
 - The standby stretch of 150 pA/bit is not met (210.0 pA/bit at ff_hot, of which 9.4 is the switch
   driver). Three recorded attempts are in doc/switch_study.rst.
-- Active power at tt is under the specification's 200 uW but 0.5 uW above the 190 uW aimed at before
-  the column at the cell pitch (doc/failures.rst).
 - The sense amplifier's latch halves carry unequal wire in the drawn column, which adds a systematic
-  offset of +20 to +48 mV (doc/failures.rst). The margins above include it.
+  offset (means of +5 to +18 mV over the sense bench's samples, doc/failures.rst). The margins above
+  include it.
 - The column periphery is 11.4 um wide against a 3.5 um cell, so the columns would not abut at the cell
   pitch.

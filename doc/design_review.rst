@@ -442,9 +442,9 @@ to R4 are their findings. Figures name their runs (extracted column, schematic p
        (sram_ctrl 42.7, access_timing 45.4 and the columns' VDD part 46.9 uW).
      - serious
      - The block study is a make target. The data registers and the sequencer are clocked only when
-       they can change, and a read's row closes as its window closes. The pattern reads 190.5 uW at tt.
-       The 190 uW target is missed after four recorded attempts (doc/failures.rst).
-     - ``active_power`` (pattern.active_uw), runs/power_blocks.csv, pending ``active_power_target``.
+       they can change, and a read's row closes as its window closes. With the longer reference of S1 the
+       pattern reads 189.2 uW at tt (CI run of f015630), under the 190 uW target.
+     - ``active_power`` (pattern.active_uw), runs/power_blocks.csv.
    * - G2
      - The two-core CI run took 128.7 minutes and 251.8 CPU minutes, and the read and power benches
        reran the macro for figures that the pattern exercises.

@@ -251,10 +251,9 @@ Each attempt is recorded with the run that measured it. The pattern bench's figu
    196.93 to 193.36 uW, all of it on VDDA (55.90 to 51.00 uW), and the pattern, with the sequencer's gate as well, from 195.9 to
    190.5 uW (pattern bench at tt, run pattern_v3 before the CI run) (kept).
 
-The target of 190 uW is not reached after these four attempts, so it stands in signoff/pending with its
-best figure. What is left is spread over the periphery (runs/power_blocks.csv), and the largest single
-share, the write swing of the 34 fF bitlines and the sense amplifiers' wire, shrinks with the column at
-the cell pitch.
+These four attempts left the pattern 0.5 uW above the target of 190 uW. The longer reference devices of
+the sense fix below (The sense bench stood apart from the macro) take less swing from BL in every read,
+and the CI run of f015630 reads 189.2 uW at tt.
 
 A looser tolerance stopped the standby bench
 --------------------------------------------

@@ -2,15 +2,13 @@ Bench cost
 ==========
 
 CI must finish within its 120 minutes on a machine with 2 cores. The budget of the plan is 205 CPU
-minutes of simulation and 105 minutes of wall time on two cores before deep standby. A two-core CI run of
-commit eb3165e (``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME) was started at
-17:37 and had not finished when this record was written at 19:20, so its total is not measured. Its
-pytest took 1.4 minutes and signoff/column.toml passed in about 3 minutes. signoff then ran two pattern
-runs at a time, and each ngspice run is one thread, so a run's wall time, taken from the files of its run
-folder, is its CPU time. Other recorded runs (``make accuracy``, ``make power-blocks``, the sense, hold
-and model benches) used cores 2 to 7 of the same machine for most of that time, which slows a
-memory-bound ngspice run on the other cores too. The other benches' costs below come from runs of the
-same circuit on the shared machine.
+minutes of simulation and 105 minutes of wall time on two cores before deep standby. The CI run of
+commit f015630 ran ``bash .ci/run`` on a clean clone with an empty HOME on eight cores and passed in 66
+minutes (3969 s). Its pytest took 1 minute and signoff/column.toml under 1 minute. signoff ran the five
+pattern runs side by side with three sense runs, then the rest of the sense samples, hold, standby and
+the others. Each ngspice run is one thread, so a run's wall time, taken from the files of its run folder,
+is its CPU time, on a machine that held eight to ten runs at once (two of them review runs outside CI for
+part of the time). No two-core run of this commit was made.
 
 .. list-table::
    :header-rows: 1
@@ -22,50 +20,48 @@ same circuit on the shared machine.
      - Notes
    * - pattern
      - 5 corners
-     - tt 49.6, ss_cold 51.2 and ff_hot 46.8 min, sf_cold over 47 min (two-core run, machine shared)
+     - 198.8 min (tt 40.4, ss_cold 41.3, ff_hot 38.9, sf_cold 40.5, fs_hot 37.7)
      - 137
-     - 74 cycles in march order and a 24 ms sleep, 48,400 to 53,300 Newton iterations; the read figures at
+     - 74 cycles in march order and a 24 ms sleep, 48,200 to 53,500 Newton iterations; the read figures at
        every corner and the power window at tt
    * - sense
      - 150 samples
-     - about 21 min (150 samples, 1.2 s a sample less than before)
+     - 211.2 min (about 84 s a sample, 2.1 min at most)
      - 18
-     - one ngspice session and one parse of the read deck a sample for both polarities, 16 search runs on
-       the sense amplifier alone
+     - the top level with sixteen extracted columns, reading row 6 and then row 5 one period later, 16
+       search runs on each of two sense amplifiers alone
    * - standby
      - 7 runs
-     - about 24 min (unchanged, reltol 1e-4)
+     - 17.4 min
      - 16
      - five corners and the two runs with VDD 10 % below and above VDDA at ff_hot, reltol 1e-4
    * - hold
      - 500 samples
-     - about 21 min (unchanged)
+     - 28.0 min
      - 21
      - one column, mostly parsing the deck and the models
    * - model, write_margin, seq, seq_flow, d_hold
      - 5, 100, 1, 1 and 5
-     - about 13 min, and 6 to 8 min for d_hold (75 s a corner on a loaded machine)
+     - 17.4 min (6.6, 5.1, under 0.1, 1.2 and 4.5)
      - 13
      - device tables and operating points; one cell; Icarus; the OpenROAD flow; sram_ctrl alone
    * - planted faults of pirstandbyram.toml
      - 2
-     - about 3 min
+     - about 3 min (170 s)
      - (above)
      - one standby run at ff_hot and the sequencer bench
    * - column (signoff/column.toml)
      - 5 corners and 2 faults
-     - about 3 min with DRC, LVS and extraction, and the faults
+     - under 1 min with DRC, LVS and extraction, and the faults
      -
      - from the check times that signoff printed
 
-The pattern runs cost more CPU time than their Newton iterations predict. The five runs of this circuit
-took 48,400 to 53,300 iterations, fewer than the 56,000 of f721c37, but 47 to 51 CPU minutes each in
-the two-core run against 26 to 30 then, about 55 ms an iteration against 30. The cause is not found.
-The decks now save about 120 vectors instead of about 20 for the read figures, and the machine was shared
-for most of the runs. At the measured rates the simulations of CI add up to about 330 CPU minutes, so a
-machine with 2 cores would need about 170 minutes, above CI's 120 and the budget's 105. The miss stands
-in signoff/pending (ci_time). On 8 cores the five pattern runs go side by side and CI takes about an
-hour.
+The simulations of this CI run add up to about 476 CPU minutes, against the budget's 205. The sense bench
+takes 211 of them. Each of its samples simulates the top level of about 3,400 transistors for 1.3 periods
+and its operating point, where the lone column of the earlier bench took about 8 s a sample. A machine
+with 2 cores would need about 240 minutes, twice CI's 120, so the miss stands in signoff/pending
+(ci_time). On 8 cores the five pattern runs go side by side with the sense samples and CI takes about an
+hour. The pattern runs took about 46 ms a Newton iteration here, on a machine with more runs than cores.
 
 Before and after
 ----------------
@@ -95,6 +91,9 @@ Before and after
    * - d_hold bench added
      -
      - about 75 s a corner under load
+   * - sense: the top level after a full access cycle in place of one column from its operating point
+     - about 21 min for 150 samples, the other columns as gate-only kit devices
+     - 211.2 min for 150 samples (CI run of f015630)
 
 Each figure before and after comes from runs on the shared machine, so the iteration counts compare and
 the times only roughly.

@@ -48,35 +48,33 @@ simulated from its Magic extraction while the decoder, wordline drivers, access 
 stay schematic (with estimated wire loads) or kit cells; *model* means the Python model in model/. Rows
 that are not met, and findings still open, are listed in signoff/pending.
 
-The figures below come from `signoff sim` runs of the circuit of commit eb3165e outside CI: the pattern,
-standby, sense, hold and model benches at every corner, the sequencer's bench and flow, and the d_hold
-bench. The write-margin rows come from the two-core CI run of f721c37, whose cell is unchanged. The row active_power_target (190 uW, the project's own aim) is not met and stands in
-signoff/pending with the deep-standby mode and the column at the cell pitch.
+The figures below come from the CI run of commit f015630 (a clean clone on eight cores), which ended
+SIGNOFF PASS. The deep-standby mode and the column at the cell pitch stand in signoff/pending.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
 | pattern_typical, pattern: checkerboard and inverse in march order, sleep, wake, a read after an opposite write, 528 scored bits at 50 MHz | 0 bits | 0 at every corner, 528 of 528 bits proven | all | extracted, pattern bench |
-| wake: clock edge that ends sleep to the first correct read output | 40 ns | 33.7 ns (tt 32.4, ff_hot 31.8 ns) | ss_cold | extracted, pattern bench |
-| read_access: clock edge to valid Q over every read and output, whole macro | 5 ns | 3.60 ns (tt 2.31, ff_hot 1.71 ns) | ss_cold | extracted, pattern bench |
+| wake: clock edge that ends sleep to the first correct read output | 40 ns | 33.6 ns (tt 32.3, ff_hot 31.7 ns) | ss_cold | extracted, pattern bench |
+| read_access: clock edge to valid Q over every read and output, whole macro | 5 ns | 3.57 ns (tt 2.29, ff_hot 1.69 ns) | ss_cold | extracted, pattern bench |
 | write_release_order, wlb_before_wordline, wlb_after_precharge (own rows) | above 0 ns | 0.42, 0.22 and 0.33 ns | ff_hot | extracted, pattern bench |
 | clock_delay_after_go (own row): GO changing to the delayed clock rising | above 0 ns | 0.138 ns | ff_hot | extracted, pattern bench |
 | idle_wordline (own row): WL and WWL of every row through the idle cycles after a write and a read | 50 mV | 12.3 uV | ff_hot | extracted, pattern bench |
 | d_hold_time (own row): D held after CLK rises, every bit captured | 0.5 ns | 0.355 ns | ss_cold | kit cells, d_hold bench |
-| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples | 30 mV | 63.8 mV | sf_cold | extracted, sense bench |
-| sense_margin_zero | 30 mV | 43.3 mV | sf_cold | extracted, sense bench |
-| hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | 178.0 mV | ss_cold | extracted, hold bench |
+| sense_margin_one: split less untrimmed offset, mean less 3 sigma of 30 samples, read through the top level after a full access cycle | 30 mV | 51.6 mV | ss_cold | extracted, sense bench |
+| sense_margin_zero | 30 mV | 41.3 mV | sf_cold | extracted, sense bench |
+| hold_snm: at the settled standby rails, mean less 3 sigma of 100 samples | 45 mV | 176.0 mV | ss_cold | extracted, hold bench |
 | write_margin_zero and _one (own rows): mean less 3 sigma of 100 samples | 0 mV | 304.8 / 375.1 mV | sf_cold | schematic cell, write-margin bench |
-| active_power: 8 writes and 8 reads of the pattern's alternating element at 50 MHz, every cell and output flipping | 200 uW | 190.5 uW (VDD 139.9, VDDA 50.7) | tt | extracted, pattern bench |
+| active_power: 8 writes and 8 reads of the pattern's alternating element at 50 MHz, every cell and output flipping | 200 uW | 189.2 uW (VDD 140.2, VDDA 48.9) | tt | extracted, pattern bench |
 | standby_leakage: array, switches and their gate driver, bitlines and NI gates | 300 pA/bit | 210.0 pA/bit (VDDA 199.9, NI gates 10.1) | ff_hot | extracted, standby bench |
 | standby_vdd_low, standby_vdd_high (own rows): VDD 10 % below or above VDDA | 300 pA/bit | 204.9 and 205.3 pA/bit | ff_hot | extracted, standby bench |
 | standby_leakage_stretch | 150 pA/bit | not met, 210.0 pA/bit | ff_hot | extracted, standby bench |
-| standby_leakage_mismatch_mean (own row): one column holding all zeros, mean of 100 draws | 300 pA/bit | 213.6 pA/bit | ff_hot | extracted, hold bench |
-| standby_start: settled transient against the operating point | 20 mV | 6.2 mV | ss_cold | extracted, standby bench |
+| standby_leakage_mismatch_mean (own row): one column holding all zeros, mean of 100 draws | 300 pA/bit | 215.6 pA/bit | ff_hot | extracted, hold bench |
+| standby_start: settled transient against the operating point | 20 mV | 6.3 mV | ss_cold | extracted, standby bench |
 | model_agreement: model against the column's operating point | 20 % | 3.9 % (within 1.6 % at the other corners) | ss_cold | model and extracted column, model bench |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | tt | Icarus, RTL and gate netlist |
 | sequencer_routing, setup and hold slack (slow and fast, 5 % derate) | 0, above 0 ns | 0 violations, 4.98 ns, 0.106 ns | tt | OpenROAD flow of sram_ctrl |
 
-The pattern also prints the droop of VDDC and the lift of VSSC in its access cycles, 16 to 23 % and 7 to
+The pattern also prints the droop of VDDC and the lift of VSSC in its access cycles, 16 to 22 % and 7 to
 10 % of the supply over the corners (pending active_droop). The timing figures come from CI's simulator
 setting, which reads access 2.7 % (tt) and 3.3 % (ss_cold) late against reltol 1e-4 (runs/accuracy.csv).
 
