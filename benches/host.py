@@ -294,6 +294,19 @@ def bit_list(word):
     return " ".join(str(bit) for bit in range(BITS) if (word >> bit) & 1)
 
 
+def supplies_and_macro():
+    return ["", "* SUPPLIES", "VDD VDD 0 {vdd}", "VDDA VDDA 0 {vdd}", "VBENCH VB 0 {vdd}", "", "* MACRO",
+            "XDUT CLK RST_N CE WE A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS))
+            + " SLEEP " + " ".join(f"Q{bit}" for bit in range(BITS)) + " READY VDD VDDA 0 pirstandbyram"]
+
+
+def output_loads():
+    lines = ["", "* OUTPUT LOADS, A FLIP-FLOP INPUT AND ITS WIRE"]
+    for bit in range(BITS):
+        lines += [f"XL{bit} QL{bit} Q{bit} VB 0 sg13g2_buf_1", f"CQ{bit} Q{bit} 0 5f"]
+    return lines + ["XLR READYL READY VB 0 sg13g2_buf_1"]
+
+
 def macro(host, title, vectors):
     """Title, includes, supplies, the macro, its host drivers and output loads."""
     lines = [
@@ -301,25 +314,14 @@ def macro(host, title, vectors):
         ".include $ROOT/build/logic/sram_ctrl.spice",
         ".include $ROOT/cells/column.spice",
         ".include $ROOT/cells/pirstandbyram.spice",
-        "",
-        "* SUPPLIES",
-        "VDD VDD 0 {vdd}",
-        "VDDA VDDA 0 {vdd}",
-        "VBENCH VB 0 {vdd}",
-        "",
-        "* MACRO",
-        "XDUT CLK RST_N CE WE A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS))
-        + " SLEEP " + " ".join(f"Q{bit}" for bit in range(BITS)) + " READY VDD VDDA 0 pirstandbyram",
+        *supplies_and_macro(),
         "",
         "* HOST VECTORS AND CLOCK",
         f".include $ROOT/benches/{vectors}",
     ]
     lines += ["", "* HOST DRIVERS, SOURCE RESISTANCE", f"RHCLK CLK CLK_S {CLOCK_OHMS}"]
     lines += [f"RH{name} {name} {name}_S {INPUT_OHMS}" for name in INPUTS]
-    lines += ["", "* OUTPUT LOADS, A FLIP-FLOP INPUT AND ITS WIRE"]
-    for bit in range(BITS):
-        lines += [f"XL{bit} QL{bit} Q{bit} VB 0 sg13g2_buf_1", f"CQ{bit} Q{bit} 0 5f"]
-    lines.append("XLR READYL READY VB 0 sg13g2_buf_1")
+    lines += output_loads()
     lines += ["", "* POWER-UP STATE OF THE MACRO LATCHES",
               "* Only the low node is held, during the first operating point. Nodesets are lost when the solver",
               "* falls back to gmin or source stepping, and the cells then start on their metastable root."]
@@ -681,15 +683,7 @@ def sense_deck():
         "* the host changes A with the rising edge, as the address registers would, and GO stays high with CE.",
         "* The window opens on the delayed clock, which follows the registers at every corner.",
         *control_stand_in(),
-        "",
-        "* SUPPLIES",
-        "VDD VDD 0 {vdd}",
-        "VDDA VDDA 0 {vdd}",
-        "VBENCH VB 0 {vdd}",
-        "",
-        "* MACRO",
-        "XDUT CLK RST_N CE WE A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in range(BITS))
-        + " SLEEP " + " ".join(f"Q{bit}" for bit in range(BITS)) + " READY VDD VDDA 0 pirstandbyram",
+        *supplies_and_macro(),
         "",
         "* HOST",
         f"* The rising edges at {SENSE_EDGE * 1e9:g} and {scored * 1e9:g} ns read row {SENSE_FIRST_ROW} and row {SENSE_ROW}. "
@@ -709,10 +703,7 @@ def sense_deck():
             lines += pwl([(0.0, levels[0]), (scored, levels[0]), (scored + EDGE, levels[1])], f"SA{bit}", f"A{bit}_S")
             lines.append(f"RHA{bit} A{bit} A{bit}_S {INPUT_OHMS}")
     lines += [f"RHD{bit} D{bit} LOW_S {INPUT_OHMS}" for bit in range(BITS)]
-    lines += ["", "* OUTPUT LOADS, A FLIP-FLOP INPUT AND ITS WIRE"]
-    for bit in range(BITS):
-        lines += [f"XL{bit} QL{bit} Q{bit} VB 0 sg13g2_buf_1", f"CQ{bit} Q{bit} 0 5f"]
-    lines.append("XLR READYL READY VB 0 sg13g2_buf_1")
+    lines += output_loads()
     lines += ["", "* MARK, HIGH FROM THE SCORED EDGE ON, SO THE READ CAN STOP ONCE BOTH SCORED Q HAVE FLIPPED"]
     lines += pwl([(0.0, "0"), (scored, "0"), (scored + EDGE, "1")], "MARK", "MARK")
     start, stop, step = SENSE_GRID
