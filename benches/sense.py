@@ -183,6 +183,8 @@ def measure_read(wave, vdd, stored, column):
 def check_stored(wave, vdd, stored, column):
     """Cell data of one column at the start, row 5 at `stored` and every other row at its complement."""
     data = f"a {'one' if stored else 'zero'} in column {column}"
+    if (WORD >> column) & 1 != stored:
+        raise BenchError(f"row {ROW} of the deck holds {WORD:04X}, not {data}")
     prefix = f"v(xdut.xcol{column}"
     expected = {f"{prefix}.xc{ROW}.qb)": (1 - stored) * vdd}
     expected.update({f"{prefix}.xc{row}.q)": (stored if row == ROW else 1 - stored) * vdd for row in range(16)})

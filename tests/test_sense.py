@@ -277,7 +277,7 @@ def test_wrong_supply_fails():
 
 
 def test_simulated_read_excerpt():
-    # rows of a simulated read at tt without mismatch, thinned to the edges and the scored enable
+    # rows of a simulated read at tt without mismatch, cut down by tools/sense_excerpt.py
     wave = sense.read_wrdata(CASES / "sense_read_macro.txt")
     one = sense.measure_read(wave, VDD, stored=True, column=ONE)
     zero = sense.measure_read(wave, VDD, stored=False, column=ZERO)
@@ -299,9 +299,16 @@ def test_stored_data_of_each_column(stored):
 @pytest.mark.parametrize("stored", [True, False])
 def test_stored_data_of_the_other_polarity_fails(stored):
     wave = read_wave()
-    column = sense.COLUMNS[not stored]
+    column = sense.COLUMNS[stored]
+    wave.update(cells(wave["time"], not stored, column))
     with pytest.raises(sense.BenchError, match=re.escape(f"v(xdut.xcol{column}.xc5.qb) started at")):
         sense.check_stored(wave, VDD, stored, column)
+
+
+@pytest.mark.parametrize("stored", [True, False])
+def test_a_column_scored_against_the_deck_data_fails(stored):
+    with pytest.raises(sense.BenchError, match="holds 5555, not a"):
+        sense.check_stored(read_wave(), VDD, stored, sense.COLUMNS[not stored])
 
 
 @pytest.mark.parametrize("name, offset, fails", [("v(xdut.xcol0.xc12.q)", -0.005, False),
